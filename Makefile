@@ -1,0 +1,73 @@
+# Himix build and checks
+
+SHELL := /bin/bash
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+export TMPDIR ?= /tmp
+
+CELLS := clock_buffer cell switch_driver_w16 switch_driver_w8 switch_driver_w4 \
+         switch_driver_w2 switch_driver_w1 ota vref_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RECORDS := build/bench/code_baseband.spice build/bench/code_mixing.spice
+SIM := signoff sim signoff/himix.toml
+
+.PHONY: all build netlist decoder records typical test pytest signoff pending glitch clean
+
+all: build typical
+
+build: netlist decoder records
+
+netlist: $(NETLISTS)
+
+decoder: build/decoder/decoder.spice
+
+records: $(RECORDS)
+
+# xschem needs its own folder under HOME, and undo in memory when several run at once
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
+	@test -s $@
+
+# xschem writes the OTA into the buffer's netlist too
+build/xschem/vref_buffer.spice: xschem/ota.sch
+
+build/decoder/decoder.json: rtl/decoder.sv scripts/synth_decoder.tcl
+	@mkdir -p $(@D)
+	yosys -q -l $(@D)/synth.log -c scripts/synth_decoder.tcl -- $(@D)
+
+build/decoder/decoder.spice: build/decoder/decoder.json scripts/decoder_spice.tcl
+	tclsh scripts/decoder_spice.tcl $< $@
+
+build/bench/code_baseband.spice: scripts/code_record.tcl
+	tclsh $< 15 $@
+
+build/bench/code_mixing.spice: scripts/code_record.tcl
+	tclsh $< 7 $@
+
+# whole circuit at the typical corner, both modes
+typical: build
+	$(SIM) top_baseband top_mixing --corner tt --out build/signoff/typical -j 2
+
+# glitch at q of one cell at the two corners of the design review
+glitch: build
+	$(SIM) cell_glitch --corner ff_hot,ss_cold --out build/signoff/glitch -j 2
+
+test: build pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration, whole; only SIGNOFF PASS is signed off
+signoff: build
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,102 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first cut, with its cause and the fix. Figures
+name the run that made them; all of them come from the schematic (xschem netlists and the
+hand-written SPICE levels), none from a layout.
+
+Clock buffer and cell
+---------------------
+
+clk_dig used up the decoder's setup margin
+   ``clk_dig`` was first taken two inverters after ``clk`` and lagged it by 164 ps. It is now
+   driven from the node before the ``clk`` driver, with a matching dummy on the ``clk_b`` side,
+   and lags ``clk`` by 19 to 37 ps over the three corners (``cell_glitch`` at tt, ss_cold and
+   ff_hot).
+
+q rose later than it fell
+   The selector's pass gates passed a high level more slowly than a low one, which gave 26 ps
+   between rise and fall and 16 ps between ``q`` and ``q_b``. Widening the p side of the latch
+   output buffers and of the selector to 3 um brought rise against fall to 1 to 8 ps.
+
+clk and clk_b skew swung with one p/n ratio
+   The two paths' pull-up and pull-down delays differ, and one weak cross-coupled pair could not
+   hold them together. A second pair on the outputs and a trimmed p width in the stage before the
+   drivers gave 3.7 ps at tt. The skew is still 6.6 ps at ss_cold and 5.3 ps at ff_hot against
+   the 5 ps budget, because the pass gate that stands in for an inversion does not track an
+   inverter over corners. A path of the same gates on both sides is the likely fix.
+
+A cross-coupled pair on the first split pushed the duty cycle to 53.9 %
+   It fought the always-on pass gate at ss_cold. It was removed.
+
+A glitch measure read past the end of the run
+   At ss_cold the window ran out of the transient, and the failed measure kept an old value
+   (about 1270). The window is now 0.9 ns inside a 7.1 ns run.
+
+Switch drivers and core
+-----------------------
+
+Fingers moved a device out of its model bin
+   With ``nf`` above 1, ngspice picked the bin from the total width and applied the size terms
+   a finger, and aborted with "u0 is not positive". Every device is now one finger with ``mult``.
+
+Slow switch gate edge
+   A 3 um stage-3 pfet gave 85 to 88 ps gate edges. It is 3.5 um now, which gives 77.5 ps for
+   w16 and 81 ps for w1 and w2 at tt, still 1 ps over the 80 ps budget for the two smallest.
+
+The nfet switch was weaker than the pfet
+   The kit figures (pfet about 9 times nfet) left the nfet 13 % weaker in the circuit. It is
+   1.63 um a unit against 13 um of pfet, a ratio of 8, which matches both at 591 and 583 ohm a
+   unit at tt.
+
+Weights drift apart in delay
+   w1 switches 5.8 ps later than w16 on the rising edge, more than the 2 ps span of the budget,
+   although dummy inverters give stage 2 the same load in every weight. The dummies' outputs are
+   unloaded, so their input capacitance is not that of a loaded stage 3. Open.
+
+Vref+ buffer
+------------
+
+A regular PMOS mirror pushed the input pair into triode
+   pfet_01v8 at W 4, L 2 needs about 1.28 V of Vsg for 5 uA at tt, so the mirror node fell to
+   0.52 V and Vref+ sat at 1.33 V. The mirror is pfet_01v8_lvt in weak inversion now.
+
+Output resistance too high at light load
+   With L = 1 the OTA gain gave 0.54 ohm. L = 2 for the pair and the mirror gives 0.31 ohm, and
+   the Miller capacitor went from 20 to 16 pF to keep the UGF near 0.9 MHz. At ff_hot the output
+   resistance below 6 mA is still 2.0 ohm, because the pass gate needs only 0.16 V of Vsg there
+   and the OTA output device is at the edge of saturation. The DC error stays at 0.53 %.
+
+Decap area
+   0.42 mm2 a layer gives only about 1.5 nF at the low cap corner. 0.49 mm2 a layer gives
+   1.745 nF there.
+
+DC sweeps of the buffer fall into gmin stepping
+   A DC sweep of the buffer's load current needs gmin stepping at almost every point, even for
+   steps of 0.05 mA, while the OTA and the pass device alone converge at once. The loop's gain
+   makes Newton converge slowly rather than fail, so the static bench raises ngspice's iteration
+   limits (``itl1``, ``itl2``) to 1000, which removes the gmin stepping. A sample still takes
+   several minutes, against the 1 minute budget.
+
+Top level
+---------
+
+The whole circuit ran twice
+   In batch mode ngspice runs a deck's own analysis after its control block, so a ``.tran``
+   card beside a control block that runs the transient doubled the run. The top-level benches
+   now start their transient from the control block only.
+
+Top-level runs were too slow
+   With ``reltol = 1e-4`` and a 5 ps print step, which ngspice also takes as the largest step,
+   200 ns of the whole circuit took over 40 minutes. The KLU solver halved the time, a 50 ps
+   print step lets the step control choose, and the default ``reltol`` of 1e-3 cut the time by
+   two more. Most of the rest is device evaluation for about 2,040 transistors, 40 % of them in
+   the decoder's kit cells.
+
+Vref+ drifted through the record
+   The first runs drifted 10 to 12 mV over the record. Two causes added up. The operating point
+   left several latches between the rails, so the network drew an unknown current at t = 0, and
+   the running tone loads Vref+ by less than the transformer's DC short does. The bench now
+   starts with the clock high and every latch A forced to midscale, measures the network from the
+   pins with two operating points, and holds a common-mode current into the pins until the first
+   sample reaches the outputs, so that the buffer starts at the record's mean load.

@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only
+the specification and the plan. They worked concrete cases by reading and arithmetic, and reported
+only faults they could show. A second reading of the plan added cases C1 to C4. The table keeps
+each finding with its failing case, the fix and the test or run that covers it. "Open" means that
+the part which covers the case is not built yet, and the case stands on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - In mixing mode the 3 to 3.5 mA code-dependent Vref+ current sits at 2 f0 = 87.5 MHz. With
+       700 pF of decap the ripple is 8 to 10 mV and its product with the image lands on bin 43 at
+       about -50 dBc, and near 47 dBc SFDR at ff_hot.
+     - Decap of at least 1.7 nF at the low cap corner (``cap_mim_m3_1`` with ``cap_mim_m3_2``
+       stacked), so that the impedance at 87.5 MHz is at most 1.1 ohm.
+     - ``vref_loop`` prints ``zout_87m5_ohm`` at every corner. ``top_mixing`` prints
+       ``vref_ripple_mv`` and ``bin43_dbc``.
+   * - R2
+     - high
+     - With a 0.5 mA bleed the light-load output pole falls to about 1 MHz and the phase margin at
+       0 mA to 36 to 42 degrees.
+     - Bleed of 3 mA, Miller compensation, UGF 0.7 to 1.5 MHz, pass device sized for the full load.
+     - ``vref_loop`` prints ``pm_deg``, ``ugf_mhz`` and ``p2_mhz`` at 0, 1, 5, 10 and 15 mA at every
+       corner (row ``vref_phase_margin``).
+   * - R3
+     - high
+     - The operating point loads Vref+ by about 12 mA, the running tone by 9 to 9.7 mA. Vref+ starts
+       30 to 110 mV off and recovers in about 1 us, so the record carries skirts and the power reads
+       high.
+     - Each top-level run starts with the Vref+ buffer at the record's mean load, and the
+       measurement refuses a figure when Vref+ drifts more than 1 mV over the record.
+     - ``himix.spectrum`` refuses a drifting record (test ``test_drift_over_the_limit_is_refused``).
+       Both top-level benches print ``vref_drift_mv``.
+   * - R4
+     - high
+     - A 5 ps delay on cells 8 to 14 leaves a tone at fs (bin 64) of -48 dBc in mixing mode, and more
+       at ss_cold.
+     - Cells j and 14 - j at equal depth of the clock tree. In the schematic every cell hangs on one
+       clock net, and the tree is drawn with the core.
+     - ``top_mixing`` prints ``bin64_dbc`` at every corner. The planted fault that delays cells 8 to
+       14 comes with the core layout (open).
+   * - R5
+     - medium
+     - A latch that opens on the edge that deselects it races the selector, so ``q`` glitches when
+       the data changes.
+     - Latches run on ``clk_latch``, about two gate delays behind the selector's clock.
+     - ``make glitch`` (bench ``cell_glitch`` at ff_hot and ss_cold, both modes, toggling against
+       constant data); the result is in the design notes.
+   * - R6
+     - medium
+     - The stimulus phase pi/64 put the record's largest quantization spur into the third-harmonic
+       bins 19 and 43.
+     - Phase pi/128.
+     - The tests of ``himix.spectrum`` reproduce the ideal record's figures. The top-level benches
+       print ``bin19_dbc`` and ``bin43_dbc``.
+   * - R7
+     - medium
+     - Two tones make the Vref+ current beat at their spacing, where only the loop and the decap hold
+       Vref+, so IM3 from Vref+ alone is about -32 to -38 dBc.
+     - The two-tone test is defined and the model takes the Vref+ impedance over frequency. The
+       stretch row is expected to stay unmet.
+     - The model and its IM3 bench (open).
+   * - R8
+     - medium
+     - At 1.60 V the kit's flip-flops are slower cold than hot by more than the 5 % derate.
+     - The decoder is timed for setup at both slow corners and for hold at the fast one.
+     - The decoder flow (open).
+   * - C1
+     - high
+     - Point sampling at 32 points a period can miss a 10 ps skew between cells on edges shorter
+       than the 78 ps between points, so bin 64 looks clean where it should be -42 dBc.
+     - Each of the 2048 points is the mean of the waveform over its 1/32 period, integrated from
+       the simulator's own time points.
+     - Tests ``test_skew_on_fast_edges_is_seen`` and ``test_skew_scales_with_delay``.
+   * - C2
+     - high
+     - In mixing mode at midscale, slow transistors, 1.62 V and low resistors, the network, the bleed
+       and the switching charge of the switch outputs draw about 21 mA, more than the pass device
+       was sized for, while no row holds Vref+ to 1.2 V.
+     - The pass device is sized for 22 mA at ss, 1.62 V, -40 C. ``vref_loop`` prints
+       ``vref_error_pct`` at 0, 1, 5, 10, 15 and 22 mA, held by the row ``vref_dc_error``.
+     - Row ``vref_dc_error`` at every corner.
+   * - C3
+     - medium
+     - ``code`` is sampled on ``clk_dig``, which is not a pin, and neither its phase to ``clk_in``
+       nor to the cell clocks was bounded. A user launching ``code`` on the rising edge of
+       ``clk_in`` can break hold at the slow corner.
+     - Setup and hold of ``code`` and ``rst_n`` are given at ``clk_in`` in the README, and
+       ``clk_dig`` is bounded against ``clk`` and ``clk_latch``.
+     - ``cell_glitch`` prints the clock phases. The flow constraints and a routed decoder at top
+       level are open.
+   * - C4
+     - medium
+     - The static bench measures the output resistance with the 100 ohm load in parallel, which
+       halves the span, so a DAC span of 1.9 % reads 0.94 %.
+     - The load's conductance is subtracted before the span is taken.
+     - Test of ``himix.static`` with a DAC resistance that varies by 1.9 %.

@@ -1,0 +1,1 @@
+"""Himix measurements: spectra, static linearity and loop stability from ngspice runs."""

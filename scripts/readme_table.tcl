@@ -1,0 +1,28 @@
+# Puts the sign-off table of a run into README.md between its results markers.
+# usage: tclsh scripts/readme_table.tcl build/signoff/himix/spec/table.md "name of the run"
+lassign $argv table run
+
+set file [open $table]
+set rows [string trim [read $file]]
+close $file
+
+set file [open README.md]
+set text [read $file]
+close $file
+
+set begin "<!-- results: written by scripts/readme_table.tcl from build/signoff/himix/spec/table.md -->"
+set end "<!-- end of results -->"
+set first [string first $begin $text]
+set last [string first $end $text]
+if {$first < 0 || $last < $first} {
+    error "README.md has no results markers"
+}
+
+set note "Figures from $run, simulated on the schematic (xschem cells and SPICE levels with estimated wire\
+loads, no layout extracted). Worst is the worst value over the corners and samples that the row names."
+set block "$begin\n$note\n\n$rows\n$end"
+set text [string replace $text $first [expr {$last + [string length $end] - 1}] $block]
+
+set file [open README.md w]
+puts -nonewline $file $text
+close $file
