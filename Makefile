@@ -54,16 +54,18 @@ typical: build
 glitch: build
 	$(SIM) cell_glitch --corner ff_hot,ss_cold --out build/signoff/glitch -j 2
 
-test: build pytest signoff pending
+test: build pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole; only SIGNOFF PASS is signed off
+# every configuration, whole, then the open items; only SIGNOFF PASS is signed off
 signoff: build
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config -j $(JOBS) || status=1; \
-	done; exit $$status
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"

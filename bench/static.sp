@@ -12,9 +12,28 @@ rvref_src vref_src vref_in 1k
 ibias vdda ibias 10u
 xvref vref_in vrefp vrefp ibias vdda 0 vref_buffer
 
+* Code schedule. We sweep the codes in a transient because DC Newton does not converge at
+* most points with the Vref+ loop closed, and falls into gmin stepping. A loose truncation
+* tolerance pins the steps at 1 us, and every hold lasts six of them, so the sampled point is
+* the settled DC solution. The staircase is a function of time because source breakpoints
+* would cut the steps at every code. Device bypass skips the idle drivers, which saves about a
+* third of the run and moves no sampled voltage by more than a microvolt.
+.param codes = 256
+.param hold = 6u
+.param lead = 1.1u
+.param rise = 0.1u
+.option trtol = 1e6 bypass = 1
+
+* Step count, up by one at lead + n * hold. The codes rise from 0 to 255 twice, first with
+* the test current at -0.25 mA and then at +0.25 mA, with code 0 held for two steps between.
+* Both passes step into every code from the one below, so the small residue of Vref+ settling
+* is the same in both and cancels in the output resistance.
+bsteps steps 0 v = floor((time - lead) / hold)
++ + min(max(((time - lead) / hold - floor((time - lead) / hold)) * hold / rise, 0), 1)
+bcode code 0 v = v(steps) - codes * min(max(v(steps) - codes + 1, 0), 1) - min(max(v(steps) - codes, 0), 1)
+
 * Code to cell inputs, low turns a cell on. Each input ramps over a quarter code either side
 * of its switching point, so that it is at a rail at every whole code.
-vcode code 0 0
 bd0 d0 0 v = v(vddd) * (1 - min(max(2 * (v(code) - 15.5) + 0.5, 0), 1))
 bd1 d1 0 v = v(vddd) * (1 - min(max(2 * (v(code) - 31.5) + 0.5, 0), 1))
 bd2 d2 0 v = v(vddd) * (1 - min(max(2 * (v(code) - 47.5) + 0.5, 0), 1))
@@ -86,34 +105,42 @@ xcore q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18
 * Load, with the transformer shorting DC
 rload outp outn 100
 
-* Test current into outp for the output resistance
-iprobe outn outp dc 0
+* Test current into outp for the output resistance, two values 0.5 mA apart at every code.
+* Their mean is the output at zero current, exact to second order.
+bprobe outn outp i = -0.25m + 0.5m * min(max(v(steps) - codes + 1, 0), 1)
 
-* One DC sweep holds every code at two test currents 0.5 mA apart. Their mean is the output at
-* zero current, exact to second order. The Vref+ loop's gain makes Newton slow at many points,
-* so the iteration limits are raised well above ngspice's defaults to avoid gmin stepping.
-.option itl1=1000 itl2=1000
 .control
-dc iprobe -0.25m 0.25m 0.5m vcode 0 255 1
+let samples = 2 * 256 + 1
+let tstop = (samples - 1) * 6u
+save outp outn vrefp code
+* Step and stop time follow .param hold, one sample at the end of every hold
+tran 6u $&tstop 0 1u
+
+* Settled values at the end of every hold
+linearize v(outp) v(outn) v(vrefp) v(code)
 let vout = v(outp) - v(outn)
 let vref = v(vrefp)
+let step_code = v(code)
 
-setplot new
+* First pass at -0.25 mA, second at +0.25 mA
 let code = vector(256)
 let vdiff = vector(256)
 let rpins = vector(256)
 let vrefp = vector(256)
 let index = 0
 while index < 256
-  let point = 2 * index
-  let vdiff[index] = (dc1.vout[point] + dc1.vout[point + 1]) / 2
-  let rpins[index] = (dc1.vout[point + 1] - dc1.vout[point]) / 0.5m
-  let vrefp[index] = (dc1.vref[point] + dc1.vref[point + 1]) / 2
+  let low = index
+  let high = index + 257
+  let code[index] = (step_code[low] + step_code[high]) / 2
+  let vdiff[index] = (vout[low] + vout[high]) / 2
+  let rpins[index] = (vout[high] - vout[low]) / 0.5m
+  let vrefp[index] = (vref[low] + vref[high]) / 2
   let index = index + 1
 end
 setscale code
 set wr_singlescale
 set wr_vecnames
+option numdgt=12
 wrdata static_codes.txt vdiff rpins vrefp
 .endc
 

@@ -37,7 +37,8 @@ xload outp outn transformer
 * midscale and the transformer shorts the pins, so the network loads Vref+ by more than the
 * running record does. Until midscale leaves the outputs (10 ns) a common-mode current into
 * the pins takes the difference away, so the loop starts where the record keeps it.
-* load_fraction is the record's mean network current over Vref / (4 Rcm), from the tt runs.
+* load_fraction is the record's mean network current over Vref / (4 Rcm), from the pass device's
+* current in top_baseband and top_mixing at tt (schematic).
 .param iwarm=0
 .csparam load_fraction={load_fraction}
 .csparam supply={vdd}
@@ -49,6 +50,7 @@ iwarm_n 0 outn pwl(0 {iwarm} 10.2n {iwarm} 10.4n 0)
 + v(xdut.xcell12.sa)=0 v(xdut.xcell13.sa)=0 v(xdut.xcell14.sa)=0 v(xdut.xcell15.sa)=0
 + v(xdut.xcell16.sa)=0 v(xdut.xcell17.sa)=0 v(xdut.xcell18.sa)=0
 
+* KLU and the default reltol keep a 200 ns run near 15 minutes on one core
 .option klu reltol=1e-3
 .save v(outp) v(outn) v(xdut.vrefp) i(vdda) i(vddd)
 

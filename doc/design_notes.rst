@@ -33,6 +33,24 @@ A glitch measure read past the end of the run
    At ss_cold the window ran out of the transient, and the failed measure kept an old value
    (about 1270). The window is now 0.9 ns inside a 7.1 ns run.
 
+Glitch at q on the deselecting edge
+   ``make glitch`` runs one cell on its clock buffer, loaded by a w16 switch driver and its
+   resistors, with data toggling every period against constant data, in both modes. The area of
+   ``q``'s excursion on the deselecting edge (V ps, ``cell_glitch``, schematic) was:
+
+   ==========================  =======  ========
+   Case                        ff_hot   ss_cold
+   ==========================  =======  ========
+   baseband, data toggling     0.193    0.169
+   baseband, data constant     0.101    0.169
+   mixing, data toggling       0.570    0.214
+   mixing, data constant       0.000    0.000
+   ==========================  =======  ========
+
+   In mixing mode with toggling data ``q`` moves on that edge, and only its overshoot past the
+   settled value is counted. The data-dependent part in baseband is under 0.1 V ps, about 0.1 %
+   of one output edge, because latch A only opens after the selector has left it.
+
 Switch drivers and core
 -----------------------
 
@@ -73,10 +91,23 @@ Decap area
 
 DC sweeps of the buffer fall into gmin stepping
    A DC sweep of the buffer's load current needs gmin stepping at almost every point, even for
-   steps of 0.05 mA, while the OTA and the pass device alone converge at once. The loop's gain
-   makes Newton converge slowly rather than fail, so the static bench raises ngspice's iteration
-   limits (``itl1``, ``itl2``) to 1000, which removes the gmin stepping. A sample still takes
-   several minutes, against the 1 minute budget.
+   steps of 0.05 mA, while the OTA and the pass device alone converge at once. With the loop
+   closed, Newton does not converge in 1000 iterations even for a 1 uA change. The same happens
+   with an ideal amplifier of gain 5 or more driving the real pass device, and looser tolerances,
+   ``rshunt``, ``gmin`` and KLU do not help. An input pair of W 2 um in moderate inversion cured
+   the buffer alone but not the static bench, and cost loop gain (UGF 0.37 MHz, 1.03 % error at
+   ff_hot and 0 mA), so the weak-inversion pair was kept.
+
+Static bench too slow
+   The DC sweep over the 256 codes through the real buffer took 21.5 minutes a sample at tt. The
+   bench now steps through the codes in a transient, where the capacitors keep Newton well
+   conditioned. The staircase is a function of time with no source breakpoints, so with a loose
+   ``trtol`` every step stays at 1 us, and each code is held for 6 us. Both passes (test current
+   at -0.25 and +0.25 mA) rise from code 0, so the small settling left after each step is the
+   same in both and cancels in the resistance. A first version that stepped back down for the
+   second pass left 17 ppm of resistance error at the ends of the range. A sample now takes about
+   80 s at tt and agrees with the DC sweep on all 256 codes to 1.1e-4 LSB and 1.9 ppm of the pin
+   resistance (``static`` at tt, schematic).
 
 Top level
 ---------

@@ -9,6 +9,7 @@ CODES = 256
 LOAD_OHM = 100.0
 TABLE = "static_codes.txt"
 COLUMNS = ("code", "vdiff", "rpins", "vrefp")
+CODE_TOLERANCE = 1e-6
 
 
 class StaticError(Exception):
@@ -35,9 +36,11 @@ def read_table(path):
     if not np.all(np.isfinite(table)):
         raise StaticError(f"{path}: non-finite value")
 
+    # The deck reads its codes back from a node, so they carry solver rounding.
     codes = table[:, 0]
-    if len(codes) != CODES or not np.array_equal(codes, np.arange(CODES)):
+    if len(codes) != CODES or not np.allclose(codes, np.arange(CODES), rtol=0, atol=CODE_TOLERANCE):
         raise StaticError(f"{path}: needs codes 0 to {CODES - 1} in order, got {len(codes)} rows")
+    table[:, 0] = np.arange(CODES)
     return {name: table[:, index] for index, name in enumerate(COLUMNS)}
 
 

@@ -14,12 +14,12 @@ CODES = np.arange(256)
 LSB = 4.6e-3
 
 
-def write_table(folder, vdiff, rpins=None, vrefp=None):
+def write_table(folder, vdiff, rpins=None, vrefp=None, codes=CODES):
     rpins = np.full(256, 50.0) if rpins is None else rpins
     vrefp = np.full(256, 1.2) if vrefp is None else vrefp
     path = Path(folder) / static.TABLE
     lines = [" code vdiff rpins vrefp"]
-    lines += [f" {c:.10e} {v:.10e} {r:.10e} {q:.10e}" for c, v, r, q in zip(CODES, vdiff, rpins, vrefp)]
+    lines += [f" {c:.12e} {v:.10e} {r:.10e} {q:.10e}" for c, v, r, q in zip(codes, vdiff, rpins, vrefp)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -128,6 +128,21 @@ def test_missing_table_fails(tmp_path):
     assert done.returncode != 0
     assert "cannot read" in done.stderr
     assert done.stdout == ""
+
+
+def test_codes_with_solver_rounding_are_read(tmp_path):
+    codes = CODES + 3e-11 * np.cos(CODES)
+    path = write_table(tmp_path, LSB * CODES, codes=codes)
+    assert np.array_equal(static.read_table(path)["code"], CODES)
+
+
+@pytest.mark.parametrize("shift", [0.5, -1])
+def test_shifted_codes_fail(tmp_path, shift):
+    codes = CODES.astype(float)
+    codes[100:] += shift
+    path = write_table(tmp_path, LSB * CODES, codes=codes)
+    with pytest.raises(static.StaticError, match="needs codes 0 to 255"):
+        static.read_table(path)
 
 
 def test_non_finite_value_fails(tmp_path):
