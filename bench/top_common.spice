@@ -44,11 +44,27 @@ xload outp outn transformer
 .csparam supply={vdd}
 iwarm_p 0 outp pwl(0 {iwarm} 10.2n {iwarm} 10.4n 0)
 iwarm_n 0 outn pwl(0 {iwarm} 10.2n {iwarm} 10.4n 0)
+* midscale everywhere at the operating point: latch A of every cell and the master latch of
+* every decoder register, which hold while the clock is high
 .ic v(xdut.xcell0.sa)={vdd} v(xdut.xcell1.sa)={vdd} v(xdut.xcell2.sa)={vdd} v(xdut.xcell3.sa)={vdd}
 + v(xdut.xcell4.sa)={vdd} v(xdut.xcell5.sa)={vdd} v(xdut.xcell6.sa)={vdd} v(xdut.xcell7.sa)={vdd}
 + v(xdut.xcell8.sa)=0 v(xdut.xcell9.sa)=0 v(xdut.xcell10.sa)=0 v(xdut.xcell11.sa)=0
 + v(xdut.xcell12.sa)=0 v(xdut.xcell13.sa)=0 v(xdut.xcell14.sa)=0 v(xdut.xcell15.sa)=0
 + v(xdut.xcell16.sa)=0 v(xdut.xcell17.sa)=0 v(xdut.xcell18.sa)=0
+.ic v(xdut.xdecoder.xsample0.a_634_159#)=0 v(xdut.xdecoder.xsample1.a_634_159#)=0
++ v(xdut.xdecoder.xsample2.a_634_159#)=0 v(xdut.xdecoder.xsample3.a_634_159#)=0
++ v(xdut.xdecoder.xsample4.a_634_159#)=0 v(xdut.xdecoder.xsample5.a_634_159#)=0
++ v(xdut.xdecoder.xsample6.a_634_159#)=0 v(xdut.xdecoder.xsample7.a_634_159#)={vdd}
++ v(xdut.xdecoder.xunary0.a_634_159#)={vdd} v(xdut.xdecoder.xunary1.a_634_159#)={vdd}
++ v(xdut.xdecoder.xunary2.a_634_159#)={vdd} v(xdut.xdecoder.xunary3.a_634_159#)={vdd}
++ v(xdut.xdecoder.xunary4.a_634_159#)={vdd} v(xdut.xdecoder.xunary5.a_634_159#)={vdd}
++ v(xdut.xdecoder.xunary6.a_634_159#)={vdd} v(xdut.xdecoder.xunary7.a_634_159#)={vdd}
++ v(xdut.xdecoder.xunary8.a_634_159#)=0 v(xdut.xdecoder.xunary9.a_634_159#)=0
++ v(xdut.xdecoder.xunary10.a_634_159#)=0 v(xdut.xdecoder.xunary11.a_634_159#)=0
++ v(xdut.xdecoder.xunary12.a_634_159#)=0 v(xdut.xdecoder.xunary13.a_634_159#)=0
++ v(xdut.xdecoder.xunary14.a_634_159#)=0 v(xdut.xdecoder.xbinary0.a_634_159#)=0
++ v(xdut.xdecoder.xbinary1.a_634_159#)=0 v(xdut.xdecoder.xbinary2.a_634_159#)=0
++ v(xdut.xdecoder.xbinary3.a_634_159#)=0
 
 * KLU and the default reltol keep a 200 ns run near 15 minutes on one core
 .option klu reltol=1e-3

@@ -125,9 +125,15 @@ Top-level runs were too slow
    the decoder's kit cells.
 
 Vref+ drifted through the record
-   The first runs drifted 10 to 12 mV over the record. Two causes added up. The operating point
-   left several latches between the rails, so the network drew an unknown current at t = 0, and
-   the running tone loads Vref+ by less than the transformer's DC short does. The bench now
-   starts with the clock high and every latch A forced to midscale, measures the network from the
+   The first runs drifted 10 to 12 mV over the record. Three causes added up. The operating point
+   left several latches between the rails, so the network drew an unknown current at t = 0. The
+   running tone loads Vref+ by less than the transformer's DC short does. And once the latches
+   were set, the decoder's registers still came out of the operating point in any state, so that
+   about 2.5 ns after the start latch A took an arbitrary code, whose load step left ff_hot with
+   1.6 to 2.2 mV of drift. The bench now starts with the clock high, sets latch A of every cell
+   and the master latch of every decoder register to midscale, measures the network from the
    pins with two operating points, and holds a common-mode current into the pins until the first
-   sample reaches the outputs, so that the buffer starts at the record's mean load.
+   sample reaches the outputs, so that the buffer starts at the record's mean load. The drift is
+   now under 0.7 mV at every corner in both modes (``top_baseband`` and ``top_mixing``,
+   schematic). The decoder's registers are named after the nets they drive so that the bench can
+   reach them.

@@ -82,7 +82,15 @@ dict for {instance info} [dict get $module cells] {
             error "pin $pin of $type ($instance) is not connected"
         }
     }
-    lappend lines "xu[incr count] [join $nodes] $type"
+    # registers are named after the net they drive, so that a testbench can set their state
+    set output [lindex $nodes end]
+    if {[string match *dfxtp* $type] && ![regexp {^n[0-9]+$} $output]} {
+        set name x$output
+    } else {
+        set name xu[expr {$count + 1}]
+    }
+    incr count
+    lappend lines "$name [join $nodes] $type"
 }
 lappend lines ".ends decoder"
 
