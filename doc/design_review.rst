@@ -40,7 +40,8 @@ the part which covers the case is not built yet, and the case stands on the pend
      - Each top-level run starts with the Vref+ buffer at the record's mean load, and the
        measurement refuses a figure when Vref+ drifts more than 1 mV over the record.
      - ``himix.spectrum`` refuses a drifting record (test ``test_drift_over_the_limit_is_refused``).
-       Both top-level benches print ``vref_drift_mv``.
+       Both top-level benches print ``vref_drift_mv`` at every corner. The long warm-up run kept as a
+       make target is not built yet.
    * - R4
      - high
      - A 5 ps delay on cells 8 to 14 leaves a tone at fs (bin 64) of -48 dBc in mixing mode, and more

@@ -20,7 +20,35 @@ of 12.75 kohm in all.
 ## Results
 
 <!-- results: written by scripts/readme_table.tcl from build/signoff/himix/spec/table.md -->
+Figures from the signoff run of make test on a clean clone of the first cut, simulated on the schematic (xschem cells and SPICE levels with estimated wire loads, no layout extracted). Worst is the worst value over the corners and samples that the row names.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Baseband SFDR, full-scale tone at 15/64 fs, DC to fs/2, 64-point coherent record at the DAC pins | at least 48 | 56.003 | dBc | ss_cold | 56.003 | 57.413 | met on the schematic |
+| Mixing SFDR from fs/2 to fs, tone at 7/64 fs with its image at 57/64 fs, 64-point coherent record at the DAC pins | at least 45 | 55.867 | dBc | ss_cold | 55.867 | 56.352 | met on the schematic |
+| Whole circuit in mixing mode at 400 MS/s: SNDR from fs/2 to fs of the 7/64 fs image (7 effective bits) | at least 43.9 | 49.505 | dB | tt | 49.505 | 49.505 | met on the schematic |
+| Whole circuit in mixing mode at 400 MS/s: SNDR from fs/2 to fs of the 7/64 fs image (7 effective bits), every corner | at least 43.9 | 49.308 | dB | ss_cold | 49.308 | 49.505 | met on the schematic |
+| INL, untrimmed, endpoint fit over 256 codes, worst of a fixed-seed mismatch run at typical | at most 0.5 | 0.13094 | LSB | tt sample 23 | 0.041064 | 0.13094 | met on the schematic |
+| DNL, untrimmed, over 256 codes, worst of a fixed-seed mismatch run at typical | at most 0.5 | 0.080745 | LSB | tt sample 15 | 0.034228 | 0.080745 | met on the schematic |
+| Differential output resistance, (max - min) / mean over all 256 codes | at most 1 | 0.23542 | % | ff_hot | 0.022229 | 0.23542 | met on the schematic |
+| Vref+ buffer loop phase margin, every load from 0 to 15 mA | at least 50 | 71.31 | deg | ss_cold | 71.31 | 82.74 | met on the schematic |
+| Vref+ within 1% of its final value after the supply ramp, time from the supply reaching its corner value | at most 10 | 0.9067 | us | ff_hot | 0.48555 | 0.9067 | met on the schematic |
+| Total power in mixing mode, full-scale tone, all supplies | at most 90 | 45.361 | mW | tt | 45.361 | 45.361 | met on the schematic |
+| Model SFDR against the transistors, baseband mode, \|difference\| | at most 3 |  | dB |  |  |  | not measured |
+| Model SFDR against the transistors, mixing mode, \|difference\| | at most 3 |  | dB |  |  |  | not measured |
+| Two-tone IM3 in mixing mode on the model, worst of 100 mismatch seeds | at most -55 |  | dBc |  |  |  | not measured (stretch) |
+| Self-checking decoder bench around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Icarus reset test: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Decoder through the kit's OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
+| Decoder worst setup and hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Decoder worst setup and hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Vref+ DC error against vref_in at loads of 0, 1, 5, 10, 15 and 22 mA (the network, bleed and switching charge at the worst corner) | at most 1 | 0.525 | % | ff_hot | 0.0048 | 0.525 | met on the schematic |
+| Rising edge of clk_dig against clk; the decoder's outputs must change after latch A has closed | at least -50, at most 100 | 36.518 | ps | ss_cold | 19.395 | 36.518 | met on the schematic |
 <!-- end of results -->
+
+Rows marked not measured belong to parts that are not built yet (the model, the decoder's bench
+and its flow), and stand with every other open item on the pending list. The last two rows are
+the project's own.
 
 ## Building and testing
 
