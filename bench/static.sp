@@ -23,6 +23,8 @@ xvref vref_in vrefp vrefp ibias vdda 0 vref_buffer
 .param lead = 1.1u
 .param rise = 0.1u
 .option trtol = 1e6 bypass = 1
+.csparam codes = {codes}
+.csparam hold = {hold}
 
 * Step count, up by one at lead + n * hold. The codes rise from 0 to 255 twice, first with
 * the test current at -0.25 mA and then at +0.25 mA, with code 0 held for two steps between.
@@ -110,11 +112,11 @@ rload outp outn 100
 bprobe outn outp i = -0.25m + 0.5m * min(max(v(steps) - codes + 1, 0), 1)
 
 .control
-let samples = 2 * 256 + 1
-let tstop = (samples - 1) * 6u
+let samples = 2 * codes + 1
+let tstop = (samples - 1) * hold
 save outp outn vrefp code
-* Step and stop time follow .param hold, one sample at the end of every hold
-tran 6u $&tstop 0 1u
+* one printed point at the end of every hold
+tran $&hold $&tstop 0 1u
 
 * Settled values at the end of every hold
 linearize v(outp) v(outn) v(vrefp) v(code)
@@ -123,14 +125,14 @@ let vref = v(vrefp)
 let step_code = v(code)
 
 * First pass at -0.25 mA, second at +0.25 mA
-let code = vector(256)
-let vdiff = vector(256)
-let rpins = vector(256)
-let vrefp = vector(256)
+let code = vector(codes)
+let vdiff = vector(codes)
+let rpins = vector(codes)
+let vrefp = vector(codes)
 let index = 0
-while index < 256
+while index < codes
   let low = index
-  let high = index + 257
+  let high = index + codes + 1
   let code[index] = (step_code[low] + step_code[high]) / 2
   let vdiff[index] = (vout[low] + vout[high]) / 2
   let rpins[index] = (vout[high] - vout[low]) / 0.5m

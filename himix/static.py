@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from himix.waveform import MeasurementError, read_wrdata
+
 CODES = 256
 LOAD_OHM = 100.0
 TABLE = "static_codes.txt"
@@ -12,36 +14,18 @@ COLUMNS = ("code", "vdiff", "rpins", "vrefp")
 CODE_TOLERANCE = 1e-6
 
 
-class StaticError(Exception):
-    pass
-
-
 def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise StaticError(f"cannot read {path}: {error.strerror}") from None
-
-    if not lines or tuple(lines[0]) != COLUMNS:
-        raise StaticError(f"{path}: header must be '{' '.join(COLUMNS)}'")
-    rows = lines[1:]
-    for number, row in enumerate(rows, start=2):
-        if len(row) != len(COLUMNS):
-            raise StaticError(f"{path} line {number}: expected {len(COLUMNS)} fields, got {len(row)}")
-    try:
-        table = np.array(rows, dtype=float).reshape(-1, len(COLUMNS))
-    except ValueError as error:
-        raise StaticError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(table)):
-        raise StaticError(f"{path}: non-finite value")
+    """The deck's code table, with the codes set to exact integers."""
+    table = read_wrdata(path)
+    if tuple(table) != COLUMNS:
+        raise MeasurementError(f"{path}: header must be '{' '.join(COLUMNS)}'")
 
     # The deck reads its codes back from a node, so they carry solver rounding.
-    codes = table[:, 0]
+    codes = table["code"]
     if len(codes) != CODES or not np.allclose(codes, np.arange(CODES), rtol=0, atol=CODE_TOLERANCE):
-        raise StaticError(f"{path}: needs codes 0 to {CODES - 1} in order, got {len(codes)} rows")
-    table[:, 0] = np.arange(CODES)
-    return {name: table[:, index] for index, name in enumerate(COLUMNS)}
+        raise MeasurementError(f"{path}: needs codes 0 to {CODES - 1} in order, got {len(codes)} rows")
+    table["code"] = np.arange(CODES, dtype=float)
+    return table
 
 
 def linearity(vdiff):
@@ -49,7 +33,7 @@ def linearity(vdiff):
     vdiff = np.asarray(vdiff, dtype=float)
     lsb = (vdiff[-1] - vdiff[0]) / (len(vdiff) - 1)
     if not lsb > 0:
-        raise StaticError("output does not rise from the first code to the last")
+        raise MeasurementError("output does not rise from the first code to the last")
     ideal = vdiff[0] + lsb * np.arange(len(vdiff))
     inl = (vdiff - ideal) / lsb
     dnl = np.diff(vdiff) / lsb - 1
@@ -60,7 +44,7 @@ def dac_resistance(rpins, load=LOAD_OHM):
     """Differential resistance of the DAC alone, with the load's conductance removed."""
     rpins = np.asarray(rpins, dtype=float)
     if np.any(rpins <= 0) or np.any(rpins >= load):
-        raise StaticError(f"pin resistance must lie between 0 and the {load:g} ohm load")
+        raise MeasurementError(f"pin resistance must lie between 0 and the {load:g} ohm load")
     return 1 / (1 / rpins - 1 / load)
 
 
@@ -95,7 +79,7 @@ def main(argv=None):
         return 2
     try:
         results = figures(read_table(path))
-    except StaticError as error:
+    except MeasurementError as error:
         print(f"himix.static: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

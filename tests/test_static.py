@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from himix import static
+from himix.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -69,7 +70,7 @@ def test_worst_dnl_either_sign(wide, narrow):
 
 
 def test_falling_output_is_refused():
-    with pytest.raises(static.StaticError, match="does not rise"):
+    with pytest.raises(MeasurementError, match="does not rise"):
         static.linearity(0.5 - LSB * CODES)
 
 
@@ -92,7 +93,7 @@ def test_span_either_order(order):
 
 
 def test_pin_resistance_above_load_is_refused():
-    with pytest.raises(static.StaticError, match="between 0"):
+    with pytest.raises(MeasurementError, match="between 0"):
         static.dac_resistance(np.array([50.0, 100.0]))
 
 
@@ -111,11 +112,11 @@ def test_module_prints_figures(tmp_path):
     assert float(printed["vrefp_span_mv"]) == pytest.approx(1.0, rel=1e-3)
 
 
-@pytest.mark.parametrize("case, message", [("static_garbled.txt", "could not convert"),
+@pytest.mark.parametrize("case, message", [("static_garbled.txt", "not a number"),
                                            ("static_short.txt", "needs codes 0 to 255")])
 def test_bad_table_fails(tmp_path, case, message):
     (tmp_path / static.TABLE).write_text((CASES / case).read_text())
-    with pytest.raises(static.StaticError, match=message):
+    with pytest.raises(MeasurementError, match=message):
         static.read_table(tmp_path / static.TABLE)
     done = run_module(tmp_path)
     assert done.returncode != 0
@@ -126,7 +127,7 @@ def test_bad_table_fails(tmp_path, case, message):
 def test_missing_table_fails(tmp_path):
     done = run_module(tmp_path)
     assert done.returncode != 0
-    assert "cannot read" in done.stderr
+    assert "is missing" in done.stderr
     assert done.stdout == ""
 
 
@@ -141,7 +142,7 @@ def test_shifted_codes_fail(tmp_path, shift):
     codes = CODES.astype(float)
     codes[100:] += shift
     path = write_table(tmp_path, LSB * CODES, codes=codes)
-    with pytest.raises(static.StaticError, match="needs codes 0 to 255"):
+    with pytest.raises(MeasurementError, match="needs codes 0 to 255"):
         static.read_table(path)
 
 
@@ -149,5 +150,5 @@ def test_non_finite_value_fails(tmp_path):
     vdiff = LSB * CODES.astype(float)
     vdiff[7] = np.nan
     path = write_table(tmp_path, vdiff)
-    with pytest.raises(static.StaticError, match="non-finite"):
+    with pytest.raises(MeasurementError, match="not finite"):
         static.read_table(path)

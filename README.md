@@ -80,8 +80,9 @@ packages of `requirements.txt` and any missing Debian package, then calls `make 
 
 `code` and `rst_n` are sampled by the decoder on `clk_dig`, an internal copy of the clock that
 rises 0.27 to 0.43 ns after `clk_in` and within 19 to 37 ps of the cells' `clk` (bench
-`cell_glitch` at ss_cold, tt and ff_hot, schematic). Both inputs must therefore be stable from
-0.3 ns before to 0.6 ns after the rising edge of `clk_in`. Launching them on the falling edge of
+`cell_glitch` at ss_cold, tt and ff_hot, schematic). With the setup and hold of
+`sky130_fd_sc_hd__dfxtp_1` as the kit's Liberty gives them (read, not simulated here), both inputs
+must be stable from 0.3 ns before to 0.6 ns after the rising edge of `clk_in`. Launching them on the falling edge of
 `clk_in`, as the testbenches do, leaves more than 0.6 ns either side. The decoder's outputs change
 after latch A has closed, and the row `clk_dig_phase` holds `clk_dig` within -50 to 100 ps of
 `clk`.
