@@ -11,6 +11,8 @@ CORE_SPAN_MA = (6, 22)
 LIGHT_SPAN_MA = (0, 6)
 RIPPLE_HZ = 87.5e6
 AC_COLUMNS = ("frequency", "v(vrefp1)", "v(vrefp1)", "v(fb1)", "v(fb1)", "v(vrefp2)", "v(vrefp2)")
+CORE_CODES = (128, 0)
+CORE_AC_COLUMNS = ("frequency", "v(vrefp3)", "v(vrefp3)", "v(fb3)", "v(fb3)", "v(vrefp4)", "v(vrefp4)")
 DC_COLUMNS = ("i-sweep", "v(vrefp2)", "v(vref2)")
 
 
@@ -37,8 +39,8 @@ def read_table(path, columns):
     return table
 
 
-def read_ac(path):
-    table = read_table(path, AC_COLUMNS)
+def read_ac(path, columns=AC_COLUMNS):
+    table = read_table(path, columns)
     freq = table[:, 0]
     if np.any(np.diff(freq) <= 0) or freq[0] <= 0:
         raise LoopDataError(f"{path}: frequency is not positive and rising")
@@ -119,19 +121,28 @@ def check_dc(table):
     return current, vrefp, vref_in
 
 
+def print_ac(sweep):
+    freq, gain, zout = sweep
+    margin, ugf, pole = loop_margins(freq, gain)
+    print(f"pm_deg = {margin:.2f}")
+    print(f"ugf_mhz = {ugf / 1e6:.4f}")
+    print(f"p2_mhz = {pole / 1e6:.4f}")
+    print(f"zout_87m5_ohm = {impedance_at(freq, zout, RIPPLE_HZ):.4f}")
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise LoopDataError("SIGNOFF_DIR is not set")
 
     for load in AC_LOADS_MA:
-        freq, gain, zout = read_ac(os.path.join(folder, f"loop_{load}ma.txt"))
-        margin, ugf, pole = loop_margins(freq, gain)
         print(f"load_ma = {load}")
-        print(f"pm_deg = {margin:.2f}")
-        print(f"ugf_mhz = {ugf / 1e6:.4f}")
-        print(f"p2_mhz = {pole / 1e6:.4f}")
-        print(f"zout_87m5_ohm = {impedance_at(freq, zout, RIPPLE_HZ):.4f}")
+        print_ac(read_ac(os.path.join(folder, f"loop_{load}ma.txt")))
+
+    # the core and the transformer as the load, at its heaviest and lightest codes
+    for code in CORE_CODES:
+        print(f"core_code = {code}")
+        print_ac(read_ac(os.path.join(folder, f"loop_code{code}.txt"), CORE_AC_COLUMNS))
 
     table = read_table(os.path.join(folder, "vref_dc.txt"), DC_COLUMNS)
     for load, error in zip(DC_LOADS_MA, dc_errors(table, DC_LOADS_MA)):

@@ -27,11 +27,11 @@ def exact_margins(dc_gain, pole1, pole2):
     return 180 + phase(ugf), ugf, pole
 
 
-def write_ac(path, gain, zout):
+def write_ac(path, gain, zout, columns=loop.AC_COLUMNS):
     # the bench sees v(vrefp) = -T v(fb) at the break
     vfb = np.full(FREQ.size, 0.5 + 0.0j)
     vout = -gain * vfb
-    rows = [" ".join(loop.AC_COLUMNS)]
+    rows = [" ".join(columns)]
     for values in zip(FREQ, vout.real, vout.imag, vfb.real, vfb.imag, zout.real, zout.imag):
         rows.append(" ".join(f"{value:.12e}" for value in values))
     path.write_text("\n".join(rows) + "\n")
@@ -111,23 +111,48 @@ def run_main(folder):
                           capture_output=True, text=True)
 
 
-def test_main_prints_every_load(tmp_path):
+def write_bench_output(folder, core_pole2=(3e6, 4e6)):
     for index, load in enumerate(loop.AC_LOADS_MA):
-        write_ac(tmp_path / f"loop_{load}ma.txt", two_pole(FREQ, 1e4, 100, 2e6 + 1e6 * index),
+        write_ac(folder / f"loop_{load}ma.txt", two_pole(FREQ, 1e4, 100, 2e6 + 1e6 * index),
                  capacitor(2e-9))
+    for code, pole2 in zip(loop.CORE_CODES, core_pole2):
+        write_ac(folder / f"loop_code{code}.txt", two_pole(FREQ, 1e4, 100, pole2), capacitor(2e-9),
+                 loop.CORE_AC_COLUMNS)
     current = np.arange(0, 22.25e-3, 0.5e-3)
-    write_dc(tmp_path / "vref_dc.txt", current, 1.2 - 0.2 * current)
+    write_dc(folder / "vref_dc.txt", current, 1.2 - 0.2 * current)
+
+
+def test_main_prints_every_load(tmp_path):
+    write_bench_output(tmp_path)
     result = run_main(tmp_path)
     assert result.returncode == 0, result.stderr
     figures = {}
     for line in result.stdout.splitlines():
         name, value = line.split(" = ")
         figures.setdefault(name, []).append(float(value))
-    assert len(figures["pm_deg"]) == len(loop.AC_LOADS_MA)
-    assert len(figures["zout_87m5_ohm"]) == len(loop.AC_LOADS_MA)
+    assert len(figures["pm_deg"]) == len(loop.AC_LOADS_MA) + len(loop.CORE_CODES)
+    assert len(figures["zout_87m5_ohm"]) == len(loop.AC_LOADS_MA) + len(loop.CORE_CODES)
+    assert figures["core_code"] == list(loop.CORE_CODES)
     assert len(figures["vref_error_pct"]) == len(loop.DC_LOADS_MA)
     assert figures["vref_error_pct"][-1] == pytest.approx(100 * 0.2 * 22e-3 / 1.2, rel=1e-3)
     assert figures["rout_dc_ohm"] == pytest.approx([0.2], rel=1e-3)
+
+
+@pytest.mark.parametrize("core_pole2", [(0.5e6, 4e6), (4e6, 0.5e6)])
+def test_core_loads_take_part_in_the_margin(tmp_path, core_pole2):
+    write_bench_output(tmp_path, core_pole2)
+    result = run_main(tmp_path)
+    assert result.returncode == 0, result.stderr
+    margins = [float(line.split(" = ")[1]) for line in result.stdout.splitlines() if line.startswith("pm_deg")]
+    assert min(margins) == pytest.approx(exact_margins(1e4, 100, 0.5e6)[0], abs=0.3)
+
+
+def test_core_sweep_with_the_ideal_load_columns_fails(tmp_path):
+    write_bench_output(tmp_path)
+    write_ac(tmp_path / "loop_code0.txt", two_pole(FREQ, 1e4, 100, 3e6), capacitor(2e-9))
+    result = run_main(tmp_path)
+    assert result.returncode != 0
+    assert "expected columns" in result.stderr
 
 
 def test_main_fails_on_missing_data(tmp_path):

@@ -25,10 +25,10 @@ C {lab_pin.sym} 480 -200 0 0 {name=l8 lab=gate}
 C {lab_pin.sym} 520 -230 0 1 {name=l9 lab=vdda}
 C {lab_pin.sym} 520 -200 0 1 {name=l10 lab=vdda}
 T {W 4000: 25.6 mA at Vsd 0.42 V, ss, -40 C, gate at 0.81 V} 560 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -200 0 0 {name=C1 model=cap_mim_m3_1 W=90 L=90 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
 C {lab_pin.sym} 800 -230 0 1 {name=l11 lab=gate}
 C {lab_pin.sym} 800 -170 0 1 {name=l12 lab=vrefp}
-T {16 pF: UGF gm1 / Cc near 0.9 MHz} 860 -220 0 0 0.2 0.2 {}
+T {9 x 30 x 30, 16.4 pF: UGF gm1 / Cc near 0.9 MHz} 860 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 0 0 0 {name=R1
 W=5.73
 L=56
@@ -39,11 +39,11 @@ C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=vrefp}
 C {lab_pin.sym} 800 30 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 780 0 0 0 {name=l15 lab=vss}
 T {8 x 3.2 kohm: 3 mA holds the light-load output pole near 2.5 MHz} 860 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=C2 model=cap_mim_m3_1 W=350 L=350 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=C2 model=cap_mim_m3_1 W=30 L=30 MF=576 spiceprefix=X}
 C {lab_pin.sym} 1100 -230 0 1 {name=l16 lab=vrefp}
 C {lab_pin.sym} 1100 -170 0 1 {name=l17 lab=vss}
-T {4 x 350 x 350: 0.49 mm2, 1.75 nF with C3 at cap low} 1160 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 1100 0 0 0 {name=C3 model=cap_mim_m3_2 W=350 L=350 MF=4 spiceprefix=X}
+T {24 x 24 units of 30 um: 1.85 nF with C3 at cap low, the largest unit Magic draws} 1160 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 1100 0 0 0 {name=C3 model=cap_mim_m3_2 W=30 L=30 MF=576 spiceprefix=X}
 C {lab_pin.sym} 1100 30 0 1 {name=l18 lab=vrefp}
 C {lab_pin.sym} 1100 -30 0 1 {name=l19 lab=vss}
 T {stacked on C2, shared m4 plate on vrefp} 1160 -20 0 0 0.2 0.2 {}
