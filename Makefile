@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS := build/bench/code_baseband.spice build/bench/code_mixing.spice
 SIM := signoff sim signoff/himix.toml
 
-.PHONY: all build netlist decoder records typical test pytest signoff pending glitch clean
+.PHONY: all build netlist decoder records typical test pytest signoff pending glitch crossed convergence warmup clean
 
 all: build typical
 
@@ -53,6 +53,34 @@ typical: build
 # glitch at q of one cell at the two corners of the design review
 glitch: build
 	$(SIM) cell_glitch --corner ff_hot,ss_cold --out build/signoff/glitch -j 2
+
+# CI solver settings against reltol 1e-4 with a 5 ps step cap, both modes at tt
+convergence: build
+	$(SIM) top_baseband top_mixing --corner tt --out build/signoff/convergence/ci -j 2
+	$(SIM) top_baseband top_mixing --corner tt --at solver_reltol=1e-4 --at max_step=5p \
+	    --out build/signoff/convergence/reference -j 2
+	tclsh scripts/compare_runs.tcl build/signoff/convergence/reference build/signoff/convergence/ci tt 0.2 2
+
+# the start against a 1 us warm-up with no pre-run, both modes at tt and ff_hot
+warmup: build
+	$(SIM) top_baseband top_mixing --corner tt,ff_hot --out build/signoff/warmup/short -j 4
+	$(SIM) top_baseband top_mixing --corner tt,ff_hot --at warmup_periods=400 --at prerun=0 \
+	    --out build/signoff/warmup/long -j 4
+	for corner in tt ff_hot; do \
+	    tclsh scripts/compare_runs.tcl build/signoff/warmup/long build/signoff/warmup/short $$corner 0.3 2 || exit 1; \
+	done
+
+# each block's shortest bench, and the whole circuit, once at the crossed corners (not in CI)
+CROSSED_BENCHES := vref_loop vref_startup noise static cell_glitch top_baseband top_mixing
+CROSSED_CORNERS := ss_cold_low,ff_hot_low,ff_cold
+
+build/crossed/himix.toml: signoff/himix.toml bench/crossed_corners.toml scripts/crossed_config.tcl
+	tclsh scripts/crossed_config.tcl signoff/himix.toml bench/crossed_corners.toml $@
+
+crossed: build build/crossed/himix.toml
+	signoff sim build/crossed/himix.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	    --out build/signoff/crossed -j $(JOBS)
+	cat build/signoff/crossed/spec/values.csv
 
 test: build pytest signoff
 

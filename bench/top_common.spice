@@ -35,15 +35,24 @@ xload outp outn transformer
 
 * Vref+ at the record's mean load from the start. At the operating point every latch A holds
 * midscale and the transformer shorts the pins, so the network loads Vref+ by more than the
-* running record does. Until midscale leaves the outputs (10 ns) a common-mode current into
-* the pins takes the difference away, so the loop starts where the record keeps it.
-* load_fraction is the record's mean network current over Vref / (4 Rcm), from the pass device's
-* current in top_baseband and top_mixing at tt (schematic).
-.param iwarm=0
+* running record does, and the drivers do not switch. Until midscale leaves the outputs (10 ns)
+* a common-mode current into the pins takes the difference away, so the loop starts where the
+* record keeps it. The current has one level at the operating point and another once the cells
+* switch (from the first clock edge in mixing mode). Both are set from a first guess
+* (load_fraction, the record's mean network current over Vref / (4 Rcm)) and a short pre-run of
+* the record at this corner.
+.param iwarm=0 iwarm_run=0
+.param solver_reltol=1e-3 max_step=20p warmup_periods=16 prerun=1
 .csparam load_fraction={load_fraction}
 .csparam supply={vdd}
-iwarm_p 0 outp pwl(0 {iwarm} 10.2n {iwarm} 10.4n 0)
-iwarm_n 0 outn pwl(0 {iwarm} 10.2n {iwarm} 10.4n 0)
+.csparam solver_reltol={solver_reltol}
+.csparam max_step={max_step}
+.csparam warmup_periods={warmup_periods}
+.csparam prerun={prerun}
+.csparam tone={tone}
+.csparam period=2.5e-9
+iwarm_p 0 outp pwl(0 {iwarm} 1.2n {iwarm} 1.4n {iwarm_run} 10.2n {iwarm_run} 10.4n 0)
+iwarm_n 0 outn pwl(0 {iwarm} 1.2n {iwarm} 1.4n {iwarm_run} 10.2n {iwarm_run} 10.4n 0)
 * midscale everywhere at the operating point: latch A of every cell and the master latch of
 * every decoder register, which hold while the clock is high
 .ic v(xdut.xcell0.sa)={vdd} v(xdut.xcell1.sa)={vdd} v(xdut.xcell2.sa)={vdd} v(xdut.xcell3.sa)={vdd}
@@ -66,40 +75,98 @@ iwarm_n 0 outn pwl(0 {iwarm} 10.2n {iwarm} 10.4n 0)
 + v(xdut.xdecoder.xbinary1.a_634_159#)=0 v(xdut.xdecoder.xbinary2.a_634_159#)=0
 + v(xdut.xdecoder.xbinary3.a_634_159#)=0
 
-* KLU and the default reltol keep a 200 ns run near 15 minutes on one core
-.option klu reltol=1e-3
-.save v(outp) v(outn) v(xdut.vrefp) i(vdda) i(vddd)
+* KLU, reltol 1e-3 and a 20 ps step cap, chosen by make convergence against reltol 1e-4 and 5 ps
+.option klu
+.save v(outp) v(outn) v(xdut.vrefp) v(xdut.xvref.gate) i(vdda) i(vddd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* network seen from the pins at the operating point, by two common-mode currents
+* reset restores the deck's options, so the solver setting follows every reset
+option reltol = $&solver_reltol
+
+* network seen from the pins and the pass gate's slope, by two common-mode currents
 op
 let common = (v(outp) + v(outn)) / 2
 let level = v(xdut.vrefp)
+let gate = v(xdut.xvref.gate)
 set first = "$&common"
 set vref = "$&level"
+set gate_first = "$&gate"
 alterparam iwarm = 1m
 reset
+option reltol = $&solver_reltol
 op
 let common = (v(outp) + v(outn)) / 2
 let rcm = (common - $first) / 2m
 let network = $first * ($vref - $first) / ($vref * rcm)
+let gate_slope = (v(xdut.xvref.gate) - $gate_first) / 1m
+set gate_slope = "$&gate_slope"
+* network current saved by each ampere of warm-up current
+let load_slope = 2 * $first / $vref
+set load_slope = "$&load_slope"
 let target = load_fraction * $vref / (4 * rcm)
 let warm = (network - target) * $vref / (2 * $first)
-echo "warm-up: rcm $&rcm ohm, network $&network A, target $&target A, iwarm $&warm A"
-alterparam iwarm = $&warm
-reset
+set warm = "$&warm"
+echo "warm-up: rcm $&rcm ohm, network $&network A, target $&target A, first guess $warm A"
 
-tran 50p 200n
+* Pre-run. Over a window, the load less the operating point's is gm (gate_start - gate_mean)
+* less the decap's current, and gm is load_slope / gate_slope; we keep it in amperes of warm-up
+* current. The early window holds three periods of midscale from the first clock edge. The record
+* window is one cycle of the tone from 11.25 ns, two cycles of its 2 f0 load ripple. The decap is
+* taken at its nominal 2.09 nF; its 11 % spread moves a level by less than 0.03 mA a millivolt of
+* drift.
+set warm_run = "$warm"
+if prerun > 0
+  alterparam iwarm = $warm
+  alterparam iwarm_run = $warm
+  reset
+  option reltol = $&solver_reltol
+  let window = 64 / tone * period
+  let middle = 11.25n + window / 2
+  let till = 11.25n + window
+  set middle = "$&middle"
+  set till = "$&till"
+  tran 50p $till 0 $&max_step
+  meas tran gate_start find v(xdut.xvref.gate) at=0
+
+  meas tran gate_early avg v(xdut.xvref.gate) from=1.25n to=8.75n
+  meas tran vref_early_first avg v(xdut.vrefp) from=1.25n to=3.75n
+  meas tran vref_early_last avg v(xdut.vrefp) from=6.25n to=8.75n
+  let decap_early = 2.09n * (vref_early_last - vref_early_first) / 5n
+  let shift_early = (gate_early - gate_start) / $gate_slope + decap_early / $load_slope
+
+  meas tran gate_record avg v(xdut.xvref.gate) from=11.25n to=$till
+  meas tran vref_record_first avg v(xdut.vrefp) from=11.25n to=$middle
+  meas tran vref_record_last avg v(xdut.vrefp) from=$middle to=$till
+  let decap_record = 2.09n * (vref_record_last - vref_record_first) / ($till - $middle)
+  let shift_record = (gate_record - gate_start) / $gate_slope + decap_record / $load_slope
+
+  let warm = $warm + shift_record
+  let warm_run = warm - shift_early
+  set warm = "$&warm"
+  set warm_run = "$&warm_run"
+  echo "pre-run: warm-up $warm A at the operating point, $warm_run A once the cells switch"
+end
+
+alterparam iwarm = $warm
+alterparam iwarm_run = $warm_run
+reset
+option reltol = $&solver_reltol
+let start = warmup_periods * period
+let stop = (warmup_periods + 64) * period
+set start = "$&start"
+set stop = "$&stop"
+tran 50p $stop 0 $&max_step
 let vref_core = v(xdut.vrefp)
-wrdata top.dat v(outp) v(outn) vref_core
+let record_start = 0 * time + $start
+wrdata top.dat v(outp) v(outn) vref_core record_start
 
 * power over the record, all chip supplies
-meas tran idda avg i(vdda) from=40n to=200n
-meas tran iddd avg i(vddd) from=40n to=200n
+meas tran idda avg i(vdda) from=$start to=$stop
+meas tran iddd avg i(vddd) from=$start to=$stop
 let power = -(idda + iddd) * supply * 1e3
 echo "power_mw = $&power"
 .endc

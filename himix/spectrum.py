@@ -10,8 +10,8 @@ import numpy as np
 from himix.waveform import MeasurementError, read_wrdata
 
 SAMPLE_RATE = 400e6
-WARMUP_PERIODS = 16
 RECORD_PERIODS = 64
+LEAST_WARMUP_PERIODS = 4
 POINTS_PER_PERIOD = 32
 DRIFT_LIMIT_V = 1e-3
 DRIFT_PERIODS = 4
@@ -92,31 +92,44 @@ def figures(record, mode):
     return result
 
 
-def resample(time, value, warmup=WARMUP_PERIODS, periods=RECORD_PERIODS, points=POINTS_PER_PERIOD, rate=SAMPLE_RATE):
+def resample(time, value, warmup, periods=RECORD_PERIODS, points=POINTS_PER_PERIOD, rate=SAMPLE_RATE):
     window = 1 / rate / points
     return box_average(time, value, warmup / rate, window, periods * points)
 
 
-def vref_drift(time, vref, warmup=WARMUP_PERIODS, periods=RECORD_PERIODS, rate=SAMPLE_RATE):
+def vref_drift(time, vref, warmup, periods=RECORD_PERIODS, rate=SAMPLE_RATE):
     """Mean Vref+ over the last four periods of the record less that over the first four."""
     first = box_average(time, vref, warmup / rate, DRIFT_PERIODS / rate, 1)[0]
     last = box_average(time, vref, (warmup + periods - DRIFT_PERIODS) / rate, DRIFT_PERIODS / rate, 1)[0]
     return last - first
 
 
+def warmup_periods(record_start, rate=SAMPLE_RATE):
+    """Whole periods before the record, from the start time that the bench writes beside its data."""
+    record_start = np.asarray(record_start, dtype=float)
+    if np.ptp(record_start) > 0:
+        raise MeasurementError("the record's start time is not the same in every row")
+    periods = record_start[0] * rate
+    if abs(periods - round(periods)) > 1e-6 or round(periods) < LEAST_WARMUP_PERIODS:
+        raise MeasurementError(f"the record starts {record_start[0]:.4g} s into the run, "
+                               f"not after a whole number of at least {LEAST_WARMUP_PERIODS} periods")
+    return int(round(periods))
+
+
 def measure(columns, mode_name):
     if mode_name not in MODES:
         raise MeasurementError(f"unknown mode {mode_name!r}: use one of {', '.join(MODES)}")
-    for name in ("time", "v(outp)", "v(outn)", "vref_core"):
+    for name in ("time", "v(outp)", "v(outn)", "vref_core", "record_start"):
         if name not in columns:
             raise MeasurementError(f"the run wrote no column {name}")
     time = columns["time"]
-    drift = vref_drift(time, columns["vref_core"])
+    warmup = warmup_periods(columns["record_start"])
+    drift = vref_drift(time, columns["vref_core"], warmup)
     if abs(drift) > DRIFT_LIMIT_V:
         raise MeasurementError(f"Vref+ drifted {drift * 1e3:.3f} mV over the record (limit 1 mV), so the record is not steady")
-    record = resample(time, columns["v(outp)"] - columns["v(outn)"])
+    record = resample(time, columns["v(outp)"] - columns["v(outn)"], warmup)
     result = figures(record, MODES[mode_name])
-    start, stop = WARMUP_PERIODS / SAMPLE_RATE, (WARMUP_PERIODS + RECORD_PERIODS) / SAMPLE_RATE
+    start, stop = warmup / SAMPLE_RATE, (warmup + RECORD_PERIODS) / SAMPLE_RATE
     inside = (time >= start) & (time <= stop)
     result["vref_drift_mv"] = drift * 1e3
     result["vref_ripple_mv"] = np.ptp(columns["vref_core"][inside]) * 1e3

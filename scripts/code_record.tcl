@@ -4,7 +4,8 @@
 lassign $argv tone target
 
 set period 2.5e-9
-set periods 80
+# long enough for the 1 us warm-up of make warmup
+set periods 480
 set record 64
 set edge 100e-12
 set reset_periods 2

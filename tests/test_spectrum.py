@@ -10,6 +10,7 @@ from himix.waveform import MeasurementError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+WARMUP_PERIODS = 8
 PERIOD = 1 / spectrum.SAMPLE_RATE
 UNARY = 15
 WEIGHTS = np.array([16] * UNARY + [8, 4, 2, 1])
@@ -29,11 +30,11 @@ def cell_bits(code):
 def waveform(tone, mixing, delay=None, edge=1e-15, points=1):
     """Differential output of ideal cells with linear edges; delay[cell] moves that cell's edges."""
     delay = np.zeros(len(WEIGHTS)) if delay is None else np.asarray(delay)
-    total = spectrum.WARMUP_PERIODS + spectrum.RECORD_PERIODS
+    total = WARMUP_PERIODS + spectrum.RECORD_PERIODS
     record = codes(tone)
     halves = []
     for period in range(total):
-        bits = np.array(cell_bits(record[(period - spectrum.WARMUP_PERIODS) % spectrum.RECORD_PERIODS]))
+        bits = np.array(cell_bits(record[(period - WARMUP_PERIODS) % spectrum.RECORD_PERIODS]))
         halves += [bits, 1 - bits if mixing else bits]
     halves = np.array(halves)
     grid = [np.linspace(0, total * PERIOD, total * points + 1)]
@@ -55,7 +56,7 @@ def waveform(tone, mixing, delay=None, edge=1e-15, points=1):
 
 def measured(tone, mode, **options):
     time, value = waveform(tone, mode == "mixing", **options)
-    return spectrum.figures(spectrum.resample(time, value), spectrum.MODES[mode])
+    return spectrum.figures(spectrum.resample(time, value, WARMUP_PERIODS), spectrum.MODES[mode])
 
 
 def test_ideal_baseband_record():
@@ -74,7 +75,7 @@ def test_ideal_mixing_record():
 
 def dense_bin64(time, value):
     """Bin 64 by plain averaging on a 0.1 ps grid, as an oracle independent of the PWL integral."""
-    start = spectrum.WARMUP_PERIODS * PERIOD
+    start = WARMUP_PERIODS * PERIOD
     fine = start + np.arange(spectrum.RECORD_PERIODS * 25000) * (PERIOD / 25000)
     samples = np.interp(fine + PERIOD / 50000, time, value)
     spectrum_fine = np.fft.rfft(samples)
@@ -86,13 +87,13 @@ def test_skew_on_fast_edges_is_seen():
     delay = np.zeros(len(WEIGHTS))
     delay[8:UNARY] = 10e-12
     time, value = waveform(7, True, delay=delay, edge=40e-12)
-    result = spectrum.figures(spectrum.resample(time, value), spectrum.MODES["mixing"])
+    result = spectrum.figures(spectrum.resample(time, value, WARMUP_PERIODS), spectrum.MODES["mixing"])
     assert result["bin64_dbc"] == pytest.approx(dense_bin64(time, value), abs=0.2)
     assert -44 < result["bin64_dbc"] < -40
     assert result["sfdr_db"] < 45
 
     # points taken 2 ps before each edge starts see every edge settled, early or late
-    points = np.interp(spectrum.WARMUP_PERIODS * PERIOD + np.arange(2048) * PERIOD / 32 - 2e-12, time, value)
+    points = np.interp(WARMUP_PERIODS * PERIOD + np.arange(2048) * PERIOD / 32 - 2e-12, time, value)
     taken = spectrum.figures(points, spectrum.MODES["mixing"])
     assert taken["bin64_dbc"] < result["bin64_dbc"] - 15
 
@@ -138,15 +139,16 @@ def test_mixing_band_ignores_baseband_bins():
 
 def test_sign_of_difference_does_not_matter():
     time, value = waveform(15, False)
-    plus = spectrum.figures(spectrum.resample(time, value), spectrum.MODES["baseband"])
-    minus = spectrum.figures(spectrum.resample(time, -value), spectrum.MODES["baseband"])
+    plus = spectrum.figures(spectrum.resample(time, value, WARMUP_PERIODS), spectrum.MODES["baseband"])
+    minus = spectrum.figures(spectrum.resample(time, -value, WARMUP_PERIODS), spectrum.MODES["baseband"])
     assert plus["sfdr_db"] == pytest.approx(minus["sfdr_db"], abs=1e-9)
 
 
 def drifting_run(drift_mv):
     time, value = waveform(15, False, points=8)
-    ramp = 1.2 + drift_mv * 1e-3 * time / time[-1] * (80 / 64)
-    return {"time": time, "v(outp)": 0.6 + value / 850, "v(outn)": 0.6 - value / 850, "vref_core": ramp}
+    ramp = 1.2 + drift_mv * 1e-3 * time / time[-1] * ((WARMUP_PERIODS + 64) / 64)
+    return {"time": time, "v(outp)": 0.6 + value / 850, "v(outn)": 0.6 - value / 850, "vref_core": ramp,
+            "record_start": np.full(time.size, WARMUP_PERIODS * PERIOD)}
 
 
 def test_drift_over_the_limit_is_refused():
@@ -163,7 +165,33 @@ def test_drift_under_the_limit_is_reported():
 def test_record_outside_the_run_is_refused():
     time, value = waveform(15, False)
     with pytest.raises(MeasurementError, match="not inside the run"):
-        spectrum.resample(time[time < 150e-9], value[time < 150e-9])
+        spectrum.resample(time[time < 150e-9], value[time < 150e-9], WARMUP_PERIODS)
+
+
+def test_record_start_from_the_data():
+    run = drifting_run(0.2)
+    assert spectrum.warmup_periods(run["record_start"]) == WARMUP_PERIODS
+
+
+@pytest.mark.parametrize("start, match", [(8.5 * PERIOD, "whole number"), (2 * PERIOD, "at least"),
+                                          (-8 * PERIOD, "at least")])
+def test_odd_record_start_is_refused(start, match):
+    with pytest.raises(MeasurementError, match=match):
+        spectrum.warmup_periods(np.full(10, start))
+
+
+def test_record_start_that_changes_is_refused():
+    start = np.full(10, WARMUP_PERIODS * PERIOD)
+    start[-1] += PERIOD
+    with pytest.raises(MeasurementError, match="same in every row"):
+        spectrum.warmup_periods(start)
+
+
+def test_run_without_record_start_is_refused():
+    run = drifting_run(0.2)
+    del run["record_start"]
+    with pytest.raises(MeasurementError, match="no column record_start"):
+        spectrum.measure(run, "baseband")
 
 
 def test_unknown_mode_is_refused():
@@ -198,7 +226,7 @@ def test_missing_column_fails(tmp_path):
 
 def test_cli_prints_figures(tmp_path):
     run = drifting_run(0.2)
-    names = ["time", "v(outp)", "v(outn)", "vref_core"]
+    names = ["time", "v(outp)", "v(outn)", "vref_core", "record_start"]
     rows = np.column_stack([run[name] for name in names])
     np.savetxt(tmp_path / "top.dat", rows, header=" ".join(names), comments=" ")
     done = run_cli(tmp_path, "baseband")
