@@ -32,40 +32,30 @@ x2 top bottom vss resistor_x8
 xdriver q q_b vrefp swp swn vdda vss switch_driver_w16
 xresp swp outp vss resistor_x16
 xresn swn outn vss resistor_x16
-cwire_q q vss 20f
-cwire_qb q_b vss 20f
 .ends slice_w16
 
 .subckt slice_w8 q q_b vrefp outp outn vdda vss
 xdriver q q_b vrefp swp swn vdda vss switch_driver_w8
 xresp swp outp vss resistor_x8
 xresn swn outn vss resistor_x8
-cwire_q q vss 20f
-cwire_qb q_b vss 20f
 .ends slice_w8
 
 .subckt slice_w4 q q_b vrefp outp outn vdda vss
 xdriver q q_b vrefp swp swn vdda vss switch_driver_w4
 xresp swp outp vss resistor_x4
 xresn swn outn vss resistor_x4
-cwire_q q vss 20f
-cwire_qb q_b vss 20f
 .ends slice_w4
 
 .subckt slice_w2 q q_b vrefp outp outn vdda vss
 xdriver q q_b vrefp swp swn vdda vss switch_driver_w2
 xresp swp outp vss resistor_x2
 xresn swn outn vss resistor_x2
-cwire_q q vss 20f
-cwire_qb q_b vss 20f
 .ends slice_w2
 
 .subckt slice_w1 q q_b vrefp outp outn vdda vss
 xdriver q q_b vrefp swp swn vdda vss switch_driver_w1
 xresp swp outp vss unit_resistor
 xresn swn outn vss unit_resistor
-cwire_q q vss 20f
-cwire_qb q_b vss 20f
 .ends slice_w1
 
 .subckt core q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18
@@ -94,10 +84,5 @@ xslice15 q15 qb15 vrefp outp outn vdda vss slice_w8
 xslice16 q16 qb16 vrefp outp outn vdda vss slice_w4
 xslice17 q17 qb17 vrefp outp outn vdda vss slice_w2
 xslice18 q18 qb18 vrefp outp outn vdda vss slice_w1
-
-* Estimated wire loads, removed once the layout is extracted
-cwire_outp outp vss 300f
-cwire_outn outn vss 300f
-cwire_vrefp vrefp vss 1p
 
 .ends core

@@ -65,5 +65,43 @@ cwire_d15 d15 vss 30f
 cwire_d16 d16 vss 30f
 cwire_d17 d17 vss 30f
 cwire_d18 d18 vss 30f
+cwire_q0   q0   vss 20f
+cwire_qb0  qb0  vss 20f
+cwire_q1   q1   vss 20f
+cwire_qb1  qb1  vss 20f
+cwire_q2   q2   vss 20f
+cwire_qb2  qb2  vss 20f
+cwire_q3   q3   vss 20f
+cwire_qb3  qb3  vss 20f
+cwire_q4   q4   vss 20f
+cwire_qb4  qb4  vss 20f
+cwire_q5   q5   vss 20f
+cwire_qb5  qb5  vss 20f
+cwire_q6   q6   vss 20f
+cwire_qb6  qb6  vss 20f
+cwire_q7   q7   vss 20f
+cwire_qb7  qb7  vss 20f
+cwire_q8   q8   vss 20f
+cwire_qb8  qb8  vss 20f
+cwire_q9   q9   vss 20f
+cwire_qb9  qb9  vss 20f
+cwire_q10  q10  vss 20f
+cwire_qb10 qb10 vss 20f
+cwire_q11  q11  vss 20f
+cwire_qb11 qb11 vss 20f
+cwire_q12  q12  vss 20f
+cwire_qb12 qb12 vss 20f
+cwire_q13  q13  vss 20f
+cwire_qb13 qb13 vss 20f
+cwire_q14  q14  vss 20f
+cwire_qb14 qb14 vss 20f
+cwire_q15  q15  vss 20f
+cwire_qb15 qb15 vss 20f
+cwire_q16  q16  vss 20f
+cwire_qb16 qb16 vss 20f
+cwire_q17  q17  vss 20f
+cwire_qb17 qb17 vss 20f
+cwire_q18  q18  vss 20f
+cwire_qb18 qb18 vss 20f
 
 .ends himix
