@@ -11,18 +11,27 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RECORDS := build/bench/code_baseband.spice build/bench/code_mixing.spice
 SIM := signoff sim signoff/himix.toml
+LAYOUT := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build netlist decoder records typical test pytest signoff pending glitch clean
+.PHONY: all build netlist decoder records layout extract core-netlist layout-png typical test pytest \
+        signoff pending glitch clean
 
 all: build typical
 
-build: netlist decoder records
+build: netlist decoder records core-netlist
 
 netlist: $(NETLISTS)
 
 decoder: build/decoder/decoder.spice
 
 records: $(RECORDS)
+
+layout: $(LAYOUT)/core.mag
+
+extract: $(LAYOUT)/core_magic.spice
+
+core-netlist: $(LAYOUT)/core_extracted.spice
 
 # xschem needs its own folder under HOME, and undo in memory when several run at once
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
@@ -39,6 +48,29 @@ build/decoder/decoder.json: rtl/decoder.sv scripts/synth_decoder.tcl
 
 build/decoder/decoder.spice: build/decoder/decoder.json scripts/decoder_spice.tcl
 	tclsh scripts/decoder_spice.tcl $< $@
+
+# Drawn core. Magic would load a core.mag left from an earlier run, so the drawing starts
+# from an empty folder, and a Tcl error (which leaves Magic's exit status at 0) is read from the log.
+$(LAYOUT)/core.mag: layout/core.tcl spice/core.spice
+	rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && $(MAGIC) ../../layout/core.tcl < /dev/null > draw.log 2>&1
+	@! grep -A3 "^Error" $(LAYOUT)/draw.log
+	@grep "core area" $(LAYOUT)/draw.log
+
+$(LAYOUT)/core_magic.spice: $(LAYOUT)/core.mag layout/extract.tcl
+	cd $(LAYOUT) && $(MAGIC) ../../layout/extract.tcl < /dev/null > extract.log 2>&1
+	@! grep -A3 "^Error" $(LAYOUT)/extract.log
+	@test -s $@ && test -s $(LAYOUT)/core.gds
+
+$(LAYOUT)/core.gds: $(LAYOUT)/core_magic.spice
+
+$(LAYOUT)/core_extracted.spice: $(LAYOUT)/core_magic.spice layout/merge_fingers.py spice/core.spice
+	$(PYTHON) layout/merge_fingers.py $< spice/core.spice $@ > $(LAYOUT)/merge.txt
+	@cat $(LAYOUT)/merge.txt
+
+# picture of the drawn core for the documents, committed
+layout-png: $(LAYOUT)/core.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< doc/core_layout.png
 
 build/bench/code_baseband.spice: scripts/code_record.tcl
 	tclsh $< 15 $@
