@@ -137,3 +137,34 @@ Vref+ drifted through the record
    now under 0.7 mV at every corner in both modes (``top_baseband`` and ``top_mixing``,
    schematic). The decoder's registers are named after the nets they drive so that the bench can
    reach them.
+
+Core layout
+-----------
+
+Stage 1 of every driver shorted to vss
+   Tcl divides integers as integers. The table gives the stage 1 widths as ``1`` and ``2``, so
+   the pitch of the metal2 bars over those devices came out as zero and their source and drain
+   bars were drawn at one height. The pitch is now computed in floating point.
+
+The resistors vanished from the extraction
+   With ``gds write`` ahead of ``extract all``, Magic's extraction held none of the 648
+   ``res_high_po`` devices. The extraction script now extracts first and writes the GDS last.
+
+Notched metal3 at the binary feeds
+   The jogs of the binary cells' feeds ended at the centre of the track they turned from, which
+   left a 0.15 um notch (met3.1, 10 in Magic's rules, 20 in the kit's KLayout deck). Both ends now
+   run half a width past the corner.
+
+The dummy rows floated
+   The dummy units were shorted one by one, but the units of the dummy rows were not joined to
+   each other, so those rows and the inner dummies were nets with capacitance only. The weights
+   bench then found a singular matrix and fell back to ngspice's transient operating point. Each
+   dummy row is now one metal1 line from end to end, tied to the spines and to vss.
+
+The outer channel tracks were lighter
+   The first and last tracks of the switch node channel had one neighbour instead of two, so the
+   swp node of slice 0 had 269 fF against 301 to 312 fF for the other unary cells. A vss track on
+   each side of the channel brings the spread of the unary cells to 20 fF on swp (294 to 314 fF)
+   and 17 fF on swn (263 to 280 fF), about 0.7 ps at the switch's 37 ohm (Magic's extraction
+   of the drawn core).
+

@@ -62,6 +62,8 @@ make          # netlists, decoder synthesis and code records, then both modes at
 make test     # measurement tests, signoff run on every configuration, pending list
 ```
 
+`make core-netlist` draws the core with Magic, extracts it and merges the transistors' fingers
+(it is part of `make`), and `make layout-png` redraws `doc/core_layout.png` from the GDS.
 `make glitch` runs the cell's glitch bench at ff_hot and ss_cold. `.ci/run` installs the Python
 packages of `requirements.txt` and any missing Debian package, then calls `make test`.
 
@@ -91,12 +93,33 @@ The output lands two clock periods after the sample is taken: one period in the 
 register and one in its output register, after which latch A takes it and the selector shows it
 from the next rising edge of `clk`.
 
+## Drawn core
+
+![Drawn core](doc/core_layout.png)
+
+The core is drawn by `layout/core.tcl` and signed off on its own in `signoff/core.toml`. The
+outp array (top) and the outn array below it are mirror images about the axis between them.
+Each holds 16 x 16 units in a ring of dummies, and group k of a side sits on the left half of
+row k and the right half of row 15 - k, so every unary cell has its centroid at the array's
+centre. The binary cells share the first and last rows the same way, with one inner dummy
+opposite the w1 unit. The unit bottoms join their pin through an H tree, one track for each
+level. Below the arrays, a channel carries the 38 switch nodes from the zones of risers at both
+ends to the 19 drivers, which sit in one row in the order of their slices, each with its swp
+chain west and its swn chain east. Vref+ and vss reach the switches through two-level trees and
+straps over the switch rows; their resistance is in `layout/wiring.md`.
+
+The netlist that the top level simulates is Magic's capacitance-only extraction with every
+transistor's fingers merged into one instance with `m` (`layout/merge_fingers.py`). It holds
+830 devices (320 transistors and 510 unit resistors), where Magic's own has 3,584. The
+switch nodes are labelled in the layout and come out as `xsliceN_swp` and `xsliceN_swn`.
+
 ## Sources
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `clock_buffer`, `cell`, `switch_driver_w16` to `_w1`, `ota`, `vref_buffer` |
 | `spice/` | `core` (switch drivers and resistor networks) and the top level `himix`, with estimated wire loads |
+| `layout/` | the drawn core: Magic script, extraction, merge of fingers, picture, and the Vref+ and vss wiring table |
 | `rtl/` | the decoder in SystemVerilog, synthesised to `sky130_fd_sc_hd` by `scripts/synth_decoder.tcl` |
 | `bench/` | ngspice testbenches and the shared output transformer |
 | `himix/` | spectral, static and loop measurements (Python), with tests in `tests/` |
