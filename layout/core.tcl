@@ -747,6 +747,8 @@ foreach x [list $west_vss $east_vss] {
 # Vref+ strap over the switch pfets, vss strap over the switch nfets and the last stages
 set row_x0 [expr {$driver_x0 - 0.5}]
 set row_x1 [expr {-$driver_x0 + 0.5}]
+set swp_bottom [lindex $row_bottoms end]
+set vrefp_strap [expr {max($vrefp_strap, $swp_top - $swp_bottom + 0.8)}]
 set vrefp_tree [feed_tree metal5 [expr {$swp_top + 0.5 - $vrefp_strap}] [expr {$swp_top + 0.5}] \
     $row_x0 $row_x1 vrefp]
 set vss_tree [feed_tree metal4 [expr {$swn_top + 0.2 - $vss_strap}] [expr {$swn_top + 0.2}] \
