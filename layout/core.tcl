@@ -756,8 +756,8 @@ set vss_tree [feed_tree metal4 [expr {$swn_top + 0.2 - $vss_strap}] [expr {$swn_
 vwire metal4 [dict get $vss_tree root] $vss_pre_y [dict get $vss_tree level2] 6.0
 
 # Risers: sorted in each zone so that every extension passes only risers that end below it.
-# A riser is half as wide as the driver's own vertical, so the height of a cell's track moves
-# resistance between the vertical and its two risers evenly, and every cell sees the same.
+# A riser is half as wide as the driver's own vertical, so the height of a cell's track in the
+# channel does not change the switch node resistance that the cell sees, to first order.
 foreach half {0 1} {
     set zone {}
     foreach riser $risers {
