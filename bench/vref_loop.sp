@@ -93,8 +93,27 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-dc iload2 0 22m 0.5m
-wrdata vref_dc.txt v(vrefp2) v(vref2)
+* DC error and output resistance from operating points. A swept DC falls into gmin stepping at
+* every point, which the two cores make slow.
+* The error is carried as text, so it is kept apart from vref_in to keep its digits, and in
+* microvolts above -100 mV, because compose reads a minus sign as a subtraction.
+set dc_error = ( )
+set dc_in = ( )
+foreach load 0 1 5 6 10 15 22
+  let amps = $load * 1e-3
+  alter @iload2[dc] = amps
+  op
+  let error = (v(vrefp2) - v(vref2)) * 1e6 + 1e5
+  let in = v(vref2)
+  set dc_error = ( $dc_error $&error )
+  set dc_in = ( $dc_in $&in )
+end
+compose load values 0 1e-3 5e-3 6e-3 10e-3 15e-3 22e-3
+compose error values $dc_error
+compose vref_in values $dc_in
+let vrefp = vref_in + (error - 1e5) * 1e-6
+setscale load
+wrdata vref_dc.txt vrefp vref_in
 
 foreach load 0 1 5 10 15
   let amps = $load * 1e-3

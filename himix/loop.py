@@ -13,7 +13,7 @@ RIPPLE_HZ = 87.5e6
 AC_COLUMNS = ("frequency", "v(vrefp1)", "v(vrefp1)", "v(fb1)", "v(fb1)", "v(vrefp2)", "v(vrefp2)")
 CORE_CODES = (128, 0)
 CORE_AC_COLUMNS = ("frequency", "v(vrefp3)", "v(vrefp3)", "v(fb3)", "v(fb3)", "v(vrefp4)", "v(vrefp4)")
-DC_COLUMNS = ("i-sweep", "v(vrefp2)", "v(vref2)")
+DC_COLUMNS = ("load", "vrefp", "vref_in")
 
 
 class LoopDataError(Exception):
