@@ -1,9 +1,10 @@
 * Himix core: switch drivers and the two 255-unit resistor networks
 
-* Unit resistor, 12.75 kohm with its head at tt (operating point: 12.75 kohm at 0.6 V).
-* W 0.5 x L 18.05 um gives a 9 um2 body for about 1.2 % mismatch a unit.
+* Unit resistor, 12.45 kohm with its head at tt, so that with its share of the switch (297 ohm
+* at tt, driver bench) a unit is 12.75 kohm. L stays on the 0.005 um grid that the layout paints.
+* W 0.5 x L 17.605 um gives an 8.8 um2 body for about 1.2 % mismatch a unit.
 .subckt unit_resistor top bottom vss
-xres top bottom vss sky130_fd_pr__res_high_po w=0.5 l=18.05
+xres top bottom vss sky130_fd_pr__res_high_po w=0.5 l=17.605
 .ends unit_resistor
 
 * Every unit is its own instance so that each draws its own mismatch.
