@@ -54,23 +54,205 @@ Glitch at q on the deselecting edge
 Switch drivers and core
 -----------------------
 
+Each switch driver is two equal inverter chains, ``q`` to ``swp`` and ``q_b`` to ``swn``. Stage 1
+is the same in all five weights. Stage 2 is built from 16 slices of one unit each, and stage 3 and
+the switch from one slice a unit. In a weight below 16 the slices of the missing units drive gate
+loads that stand in for the missing stage 3 (devices with drain, source and bulk on their rail),
+so stage 1 and every slice see the same load in every weight. Sizes a unit, in um at L 0.15, every
+device one finger with ``mult``:
+
+==================  ==============  ========  ========================  =============
+Stage               pfet            nfet      Devices in weight N       Net driven
+==================  ==============  ========  ========================  =============
+1                   4               2         1                         ``stage1_p``
+2                   1.3             0.7       N                         ``stage2_p``
+2, missing units    1.3             0.7       16 - N                    ``dummy_p``
+gate loads          6.5             3.25      16 - N, on ``dummy_p``    (none)
+3                   6.5             3.25      N                         ``gate_p``
+switch              4 x 6.5         3.01      N                         ``swp``
+==================  ==============  ========  ========================  =============
+
+The ``q_b`` chain is the same with ``stage1_n``, ``stage2_n``, ``dummy_n``, ``gate_n`` and
+``swn``. The switch pfet sits between ``vrefp`` and the switch node with its n-well on ``vrefp``,
+the nfet between the switch node and ``vss``. The w16 driver has no missing units and so no
+``dummy_p`` and ``dummy_n``.
+
+Stage 1 is 4/2 um, twice the first cut's, to keep a fanout of 5 into the 16 slices. It adds
+about 5 fF to ``q``, which slows the cell's clock-to-q by about 5 ps at tt, the same in every
+cell (``cell_glitch``, 133 ps against 128 ps with the first cut's drivers, schematic).
+
+The ``driver`` bench runs all five weights at once, each on its own units into the output pins,
+with the other 14 unary cells held at midscale, the transformer load and 300 fF a pin. Every
+``q`` and ``q_b`` comes from a copy of the cell's output stage through 20 fF of wire, and toggles
+every half period as in mixing mode. It measures in the third and fourth periods, and its power
+counts the 15 unary drivers and the four binary ones with every cell toggling each half period,
+so it is an upper bound for a real tone. The figures below are on the schematic, from the driver
+bench at each corner (``build/signoff/drivers`` for the locked corners and
+``build/signoff/drivers_crossed`` for all six, the same sizes and netlists):
+
+===============================  =====  =======  ======  ===========  ==========  =======
+Figure                           tt     ss_cold  ff_hot  ss_cold_low  ff_hot_low  ff_cold
+===============================  =====  =======  ======  ===========  ==========  =======
+pfet, ohm a unit                 290    453      229     459          229         303
+nfet, ohm a unit                 305    302      299     302          347         221
+pfet, % of its units             2.33   3.36     2.04    4.54         1.53        2.87
+nfet, % of its units             2.45   2.24     2.67    2.99         2.32        2.09
+P against N, %                   4.8    40.2     26.6    41.2         41.1        31.4
+gate edge, worst, ps             48.2   62.9     43.9    62.9         55.4        38.8
+delay span over weights, ps      0.05   0.04     0.10    0.03         0.13        0.15
+rise against fall, worst, ps     2.3    9.0      4.4     9.0          11.8        14.8
+q to swp, rise / fall, ps        257    363      208     361          260         203
+                                 / 260  / 372    / 203   / 370        / 272       / 188
+power of the 19 drivers, mW      42.2   33.1     54.2    32.8         37.1        49.0
+switching current on Vref+, mA   4.4    4.1      4.4     3.7          4.3         4.1
+===============================  =====  =======  ======  ===========  ==========  =======
+
+P against N is the difference of the two switches on one side over their mean. At tt the drivers
+take 55.4 fF a unit from ``vdda`` (a unit is one of the 510 resistors, both sides counted), so
+the 19 drivers draw 36.6 mW from ``vdda`` in mixing mode, and 5.3 mW from Vref+ for their
+switching current. A run takes about 11 s.
+
 Fingers moved a device out of its model bin
    With ``nf`` above 1, ngspice picked the bin from the total width and applied the size terms
    a finger, and aborted with "u0 is not positive". Every device is now one finger with ``mult``.
 
-Slow switch gate edge
-   A 3 um stage-3 pfet gave 85 to 88 ps gate edges. It is 3.5 um now, which gives 77.5 ps for
-   w16 and 81 ps for w1 and w2 at tt, still 1 ps over the 80 ps budget for the two smallest.
+The pfet switch was too weak at the slow corners
+   The pfet only ever sees 1.2 V of Vsg, and at ss and -40 C it gives about 12 kohm um against
+   7.6 at tt. With the first cut's 13 um a unit it took 6.8 % of its unit at ss_cold and 9.4 % at
+   ss_cold_low (driver bench on the first cut). It is 4 x 6.5 um a unit now, which gives 4.5 % at
+   ss_cold_low and leaves about a tenth of the budget for wiring. The switch now takes 297 ohm of each unit at tt (the mean of
+   290 and 305), so the unit resistor was shortened from L 18.05 to 17.605 um at 668 ohm/um, and a
+   unit with its share of the switch is 12.75 kohm again. ``static`` at ss_cold_low now gives a
+   span of the output resistance of 0.049 % (``build/signoff/drivers_static``, schematic), where
+   the first cut gave 0.59 % (Himix plan review, section Design review of the first cut).
 
-The nfet switch was weaker than the pfet
-   The kit figures (pfet about 9 times nfet) left the nfet 13 % weaker in the circuit. It is
-   1.63 um a unit against 13 um of pfet, a ratio of 8, which matches both at 591 and 583 ohm a
-   unit at tt.
+Weights drifted apart in delay
+   In the first cut the smaller weights gave stage 2 the load of 16 units with unloaded dummy
+   inverters, whose Miller charge is larger than that of a loaded stage 3, so w1 switched 5.7 ps
+   after w16 at tt and 9.3 ps after it at ss_cold_low on the driver bench. Gate-only dummies of
+   the same width were lighter instead (w1 2.3 ps early at tt, 4.5 ps at ss_cold), and a mix of
+   the two tuned at tt still moved by about 1.5 ps over the corners. Stage 2 is now built from
+   one slice a unit, so every real slice drives exactly one stage-3 unit in every weight, and
+   the slices of the missing units drive the gate loads. An error in those loads only changes
+   the edge of a slice that drives nothing, which stage 1 hardly sees. The span is at most
+   0.15 ps at the six corners.
 
-Weights drift apart in delay
-   w1 switches 5.8 ps later than w16 on the rising edge, more than the 2 ps span of the budget,
-   although dummy inverters give stage 2 the same load in every weight. The dummies' outputs are
-   unloaded, so their input capacitance is not that of a loaded stage 3. Open.
+Switch gate edge
+   The first cut recorded 77.5 to 81 ps gate edges at tt from a bench that was not committed.
+   Its 20 to 80 % edges on the driver bench were 45 to 50 ps at tt and 63 ps at ss_cold_low. With
+   twice the pfet, stage 3 is 6.5/3.25 um a unit against 29 um of switch gate, which gives
+   63 ps at ss_cold and leaves room for the wiring of the drawn core.
+
+Rise against fall
+   The pfet switch turns on only when its gate has fallen below about 1.2 V minus its threshold,
+   late in the edge, while the nfet turns on early in the rising edge, so a rising switch node
+   trails. The first cut gave 19.6 ps at tt and 33.7 ps at ss_cold_low. The wider pfet and a
+   stage-2 slice of 1.3/0.7 um bring it to 2 to 15 ps over the six corners, worst at ff_cold, where
+   the rising edge still trails. With a 0.65 um nfet in the slice the falling edge trailed by
+   17 ps at ff_hot_low.
+
+P and N cannot be matched over the corners
+   The pfet is driven by Vref+ (1.2 V of Vsg) and the nfet by ``vdda``, and their ratio drifts
+   with the corner: on the driver bench the pfet a unit goes from 229 ohm at ff_hot to 459 ohm at
+   ss_cold_low, a factor of 2.0, while an nfet with 1.2 V or more on its gate moves by less than
+   10 % between those corners, and is strongest at ff_cold. The best centring of a 2.0 to 2.3
+   spread is 34 to 41 %. We made three attempts (driver bench, scratch netlists at the six
+   corners, ``build/signoff/drivers_attempts``):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 16 16 14 8
+
+      * - Attempt
+        - Worst P/N, %
+        - Vref+ current at tt, mA
+        - Power at tt, mW
+        - Kept
+      * - First: nfet of 3.01 um a unit on ``gate_p``, its width centred on the corner spread
+        - 41.2 (ss_cold_low)
+        - 4.4
+        - 42.2
+        - yes
+      * - Second: nfet gate swung from Vref+ by its own stage 3 (6.5/1.5 um a unit on
+          ``vrefp``), nfet of 2 x 2.33 um a unit
+        - 36.2 (ff_hot)
+        - 7.3
+        - 49.3
+        - no
+      * - Third: nfet split, 1.52 um a unit on ``gate_p`` and 2.4 um on a gate swung from Vref+
+        - 38.3 (ss_cold_low)
+        - 6.1
+        - 45.9
+        - no
+
+   The second attempt gains 5 points and still misses the 10 % by a factor of 3.6, at the cost
+   of 2.9 mA more Vref+ current, 7 mW and a second stage 3 in every chain.
+   Its timing was not retuned (rise against fall 105 ps at ss_cold). The third lies between the
+   first two, as the spread predicts. We kept the first. The route that would meet the budget is
+   ``pfet_01v8_lvt`` at L 0.35 um with the nfet gate at 1.2 V, whose ratio stays within 4.5 to 5.1
+   over the corners, but the specification names ``pfet_01v8`` for the switch. The row
+   ``switch_match`` stays on the pending list. The mismatch shows in the output resistance only
+   as the difference of two switches of about 2 to 4 % of a unit each, and ``static`` gives a span
+   of 0.049 % at ss_cold_low.
+
+The drivers take more power than their budget
+   The budget of 30 mW was set for the first cut, whose drivers take 21.7 mW at tt on the driver
+   bench (28.5 fF a unit). Power follows the switch gate width, and the on-resistance budget at
+   ss_cold_low sets that width. Scaling the whole driver gives about 1.6 mW for each um of pfet a
+   unit, so 30 mW would allow about 18 um, which is 6.5 % of a unit at ss_cold_low. Three
+   attempts (driver bench, ``build/signoff/drivers_attempts``):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 45 15 40
+
+      * - Attempt
+        - Power at tt, mW
+        - What it costs
+      * - Whole driver scaled to the edge of the on-resistance budget (pfet 4 x 6 um a unit)
+        - 39.0
+        - pfet 4.95 % of its unit at ss_cold_low, no room left for wiring
+      * - Stages 2 and 3 trimmed to the edge of the gate edge budget (slices of 0.98/0.53 um,
+          stage 3 of 5.2/2.6 um a unit)
+        - 38.4
+        - gate edge 76 ps at ss_cold, rise against fall 27 ps at ff_cold
+      * - pfet gate swung from Vref+ by stage 3
+        - 29.1
+        - 14.1 mA of switching current on Vref+, and a gate that never reaches 80 % of ``vdda``
+          (rise against fall 165 ps at tt)
+
+   None is kept, and the row ``driver_power`` stays on the pending list at 42.2 mW. The whole
+   circuit takes 66.2 mW at tt in mixing mode, within the specification's 90 mW (see the next
+   entry for the run).
+
+Vref+ carries more switching charge
+   The switch nodes take their charge from Vref+, and the pfet's drain is most of it: with a
+   negligible nfet the bench still draws 3.3 of the 4.4 mA. The first cut drew 1.9 mA. In mixing
+   mode a cell skips its toggle at the rising clock edge when its data changes, so part of this
+   charge follows the code and adds to the ripple at 2 f0. The top-level benches start Vref+ at a
+   load fraction taken from the first cut, which no longer fits: ``top_mixing`` at tt drifted
+   9.4 mV and was refused (``build/signoff/drivers_top``), ``top_baseband`` 2.1 mV
+   (``build/signoff/drivers_top_bb``). With the fraction raised from 0.889 to 1.115 in mixing
+   mode and from 0.816 to 0.86 in baseband, copies of the two benches give steady records
+   (schematic, reltol 1e-3 as in the benches):
+
+   ========================  =========  ========  =======  ========  ==========  =====
+   Run                       Drift, mV  SFDR,     SNDR,    Bin 43,   Ripple at   Power,
+                                        dBc       dB       dBc       core, mV    mW
+   ========================  =========  ========  =======  ========  ==========  =====
+   mixing, tt, first cut     0.50       56.1      49.5     -59.8     7.3         45.4
+   mixing, tt                -0.29      53.3      47.3     -55.6     9.7         66.2
+   mixing, ss_cold           -0.80      54.6      47.5     -57.8     7.7         52.0
+   baseband, tt              0.22       56.8      51.5     -68.6     5.8         36.4
+   ========================  =========  ========  =======  ========  ==========  =====
+
+   The first row has the first cut's drivers and unit resistor in today's benches
+   (``build/signoff/first_top``), the others are in ``build/signoff/drivers_top_lf``,
+   ``drivers_top_lf_ss`` and ``drivers_top_bb_lf``. Mixing SFDR at tt falls by 2.8 dB, with the
+   worst spur in bin 49 in both, and bin 43 and the ripple grow as the switching charge does. At
+   ff_hot the fraction of 1.115 leaves a drift of -2.0 mV (``build/signoff/drivers_top_lf_ff``),
+   because one fraction serves every corner. The fractions in the top-level benches are not
+   changed here.
 
 Vref+ buffer
 ------------
