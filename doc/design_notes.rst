@@ -271,6 +271,43 @@ Decap area
    0.42 mm2 a layer gives only about 1.5 nF at the low cap corner. 0.49 mm2 a layer gives
    1.745 nF there.
 
+The decap was drawn in plates Magic cannot make
+   The first cut's decap used 350 um plates and the Miller capacitor 90 um ones, while Magic's
+   generator draws ``cap_mim_m3_1`` and ``cap_mim_m3_2`` at most 30 um a side. Tiled in the same
+   area, with the spacing between units, it would have given about 1.56 nF at the low cap corner.
+   Both are now 30 um units: 24 x 24 of each layer for the decap, 1.85 nF at the low cap corner
+   (1.78 fF/um2 and 55 nm less a side there), and 9 for the 16.4 pF Miller capacitor. The loop
+   figures barely moved, and Zout at 87.5 MHz is 0.77 to 0.98 ohm over the locked corners
+   (``vref_loop``, schematic buffer).
+
+The loop benches never saw the core
+   ``vref_loop`` loaded the buffer with ideal current sinks and ``vref_startup`` with a 100 ohm
+   resistor. Both now also hold the core with its drivers at a static code through kit cells,
+   and the transformer on its outputs: ``vref_loop`` adds an open and a closed loop at code 128
+   (cells 0 to 7 on, 11.5 mA at tt) and at code 0 (9.6 mA), and ``vref_startup`` ramps the supply
+   with the core at code 128. The 0 to 15 mA sweep of ideal sinks stays. On the schematic core
+   the margin was 70.5 degrees or more and start-up at most 0.9 us at the locked corners.
+
+A swept DC through two cores took minutes
+   With the two cores in ``vref_loop``, its DC sweep of 45 points fell into gmin stepping at
+   every point as before, now on the whole circuit, and took 82 s of a two-minute run at tt
+   (one thread, as signoff runs it). KLU made it slower and a higher ``itl2`` did not help. The
+   DC error and output resistance now come from operating points at 0, 1, 5, 6, 10, 15 and
+   22 mA, and the run takes 48 s at tt on the extracted core. The errors are carried from one
+   operating point to the next as text, which keeps six digits, so they are kept apart from
+   ``vref_in`` and shifted positive, because ``compose`` reads a minus sign between two values as
+   a subtraction and first gave the last three loads one value.
+
+Output noise
+   ngspice's transient is noiseless, so the SNDR rows leave noise out. The bench ``noise`` runs
+   ``.noise`` at the pins with the buffer, the core at code 0 (where Vref+ reaches the pins fully
+   differential; at midscale it cancels) and the transformer with its load. The kit's combined
+   models give ``res_high_po`` its thermal noise (a unit gives 4kTR to within 1e-6, which the
+   bench checks before it prints anything), so nothing is added. Over the baseband record's bins
+   (3.125 to 203 MHz) and the mixing band (197 to 403 MHz) the noise is 12 and 14 uV rms, about
+   0.98 nV/rtHz at 300 MHz with the 100 ohm load's own noise included, which puts the noise alone
+   at 89 to 91 dB below a full-scale tone (``noise`` at the locked corners, schematic).
+
 DC sweeps of the buffer fall into gmin stepping
    A DC sweep of the buffer's load current needs gmin stepping at almost every point, even for
    steps of 0.05 mA, while the OTA and the pass device alone converge at once. With the loop
@@ -319,6 +356,63 @@ Vref+ drifted through the record
    now under 0.7 mV at every corner in both modes (``top_baseband`` and ``top_mixing``,
    schematic). The decoder's registers are named after the nets they drive so that the bench can
    reach them.
+
+The figures depended on the solver settings
+   At ``reltol`` 1e-3 with no step cap, mixing SFDR read 56.1 dBc at tt, better than the ideal
+   record's 55.24, and bin 64 read -62.4 dBc. Runs at tt on the schematic with the first cut's
+   drivers (scratch runs outside CI, 16 warm-up periods, no pre-run) against a reference at
+   ``reltol`` 1e-4 with a 5 ps step cap gave:
+
+   ====================  =======  =======  =======  =======  =======  ==========
+   Setting               SFDR     SNDR     bin 19   bin 43   bin 64   run, s
+   ====================  =======  =======  =======  =======  =======  ==========
+   mixing, reference     55.07    49.57    -67.64   -60.84   -66.37   803
+   1e-3, 20 ps           55.11    49.60    -66.32   -60.88   -65.38   324
+   3e-4                  55.06    49.76    -66.31   -60.85   -65.53   481
+   1e-3, trtol 1         55.10    49.66    -66.82   -61.41   -66.08   580
+   1e-3, 40 ps           55.03    50.12    -70.81   -62.89   -64.84   395
+   1e-3, 10 ps           55.09    49.65    -67.74   -62.21   -66.31   602
+   2e-3, 10 ps           55.06    49.61    -67.64   -61.43   -66.51   582
+   baseband, reference   56.36    51.47    -63.39   -68.78   -73.28   1003
+   1e-3, 20 ps           56.73    51.58    -61.96   -68.30   -73.76   398
+   5e-4, 20 ps           56.75    51.44    -61.91   -68.51   -73.12   471
+   1e-3, 10 ps           56.35    51.46    -63.40   -68.78   -73.25   502
+   2e-3, 10 ps           56.35    51.46    -63.40   -68.77   -73.60   583
+   ====================  =======  =======  =======  =======  =======  ==========
+
+   The step cap sets the accuracy, not ``reltol``: 20 ps held mixing mode but missed the
+   baseband SFDR by 0.37 dB, and 10 ps held both modes within 0.04 dB at either ``reltol``. The
+   times are single-thread analysis times with four to eight runs sharing the machine.
+   ``make convergence`` runs the reference and the CI setting on the current design at tt in
+   both modes and fails when SFDR or SNDR differ by more than 0.2 dB or a watched bin by more
+   than 2 dB.
+
+The solver setting was lost at each reset
+   With ``reltol`` set by the control block's ``option`` command, the runs took as long as the
+   reference. ``reset`` (after ``alterparam``) restores the options of the deck's own ``.option``
+   cards, which carry signoff's ``reltol`` of 1e-4, although ``option`` still printed 1e-3. A
+   200 ns test deck took 2087 Newton iterations either way, and 831 with the option set again
+   after the reset. The control block now sets it after every ``reset``.
+
+The warm-up current was set at tt for every corner
+   The common-mode current that brings the buffer to the record's mean load came from a load
+   fraction measured at tt. With the resized drivers, which put 4.4 mA of switching current on
+   Vref+, the mixing record drifted 9.4 mV at tt, and on the first cut the slow crossed corner
+   (ss, -40 C, 1.62 V, low passives) had drifted 5.6 mV. The bench now finds the current at its
+   own corner. It takes a first guess from the fraction, runs the whole circuit from the
+   operating point for one cycle of the tone past the first sample (34 ns in mixing mode, 22 ns
+   in baseband), and reads the pass gate's mean. Over a window the load less the operating
+   point's is gm (gate at the operating point less its mean) less the decap's current, where gm
+   is the network's slope over the gate's slope between two operating points. The record
+   window is one cycle of the tone, two cycles of its 2 f0 load ripple, and a second window of
+   three periods before the first sample gives a separate level for the time when the cells
+   already switch in mixing mode but the outputs still hold midscale. Without that second level
+   Vref+ dipped 3 mV in the first 10 ns. With both levels and 8 warm-up periods the record still
+   settled by 0.6 mV over its first 70 ns (drift -0.71 mV at tt and -0.82 mV at the slow crossed
+   corner in mixing mode), so the record keeps 16 warm-up periods. With 16, before the resized
+   drivers were merged (schematic core), the drift was -0.36 mV in baseband at the slow crossed
+   corner and -0.07 mV in mixing mode at ff, 85 C, 1.62 V with high passives, where the first
+   cut drifted 3.2 and 2.5 mV.
 
 Core layout
 -----------
