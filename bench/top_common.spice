@@ -42,7 +42,7 @@ xload outp outn transformer
 * (load_fraction, the record's mean network current over Vref / (4 Rcm)) and a short pre-run of
 * the record at this corner.
 .param iwarm=0 iwarm_run=0
-.param solver_reltol=1e-3 max_step=20p warmup_periods=16 prerun=1
+.param solver_reltol=2e-3 max_step=10p warmup_periods=16 prerun=1
 .csparam load_fraction={load_fraction}
 .csparam supply={vdd}
 .csparam solver_reltol={solver_reltol}
@@ -75,7 +75,7 @@ iwarm_n 0 outn pwl(0 {iwarm} 1.2n {iwarm} 1.4n {iwarm_run} 10.2n {iwarm_run} 10.
 + v(xdut.xdecoder.xbinary1.a_634_159#)=0 v(xdut.xdecoder.xbinary2.a_634_159#)=0
 + v(xdut.xdecoder.xbinary3.a_634_159#)=0
 
-* KLU, reltol 1e-3 and a 20 ps step cap, chosen by make convergence against reltol 1e-4 and 5 ps
+* KLU, reltol 2e-3 and a 10 ps step cap, chosen by make convergence against reltol 1e-4 and 5 ps
 .option klu
 .save v(outp) v(outn) v(xdut.vrefp) v(xdut.xvref.gate) i(vdda) i(vddd)
 

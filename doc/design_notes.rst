@@ -382,7 +382,10 @@ The figures depended on the solver settings
 
    The step cap sets the accuracy, not ``reltol``: 20 ps held mixing mode but missed the
    baseband SFDR by 0.37 dB, and 10 ps held both modes within 0.04 dB at either ``reltol``. The
-   times are single-thread analysis times with four to eight runs sharing the machine.
+   times are single-thread analysis times with four to eight runs sharing the machine, which
+   doubles them: the same 2e-3 and 10 ps run took 293 s with two runs on the machine. Device
+   bypass (``bypass=1``) saved 10 % but moved mixing SNDR by 1 dB and Vref+ by 20 mV over the
+   record, so it is not used. CI runs at ``reltol`` 2e-3 with a 10 ps step cap.
    ``make convergence`` runs the reference and the CI setting on the current design at tt in
    both modes and fails when SFDR or SNDR differ by more than 0.2 dB or a watched bin by more
    than 2 dB.
