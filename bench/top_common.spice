@@ -87,22 +87,25 @@ option numdgt=10
 * reset restores the deck's options, so the solver setting follows every reset
 option reltol = $&solver_reltol
 
-* network seen from the pins and the pass gate's slope, by two common-mode currents
-op
-let common = (v(outp) + v(outn)) / 2
-let level = v(xdut.vrefp)
-let gate = v(xdut.xvref.gate)
+* Network seen from the pins and the pass gate's slope, by two common-mode currents. Each point
+* is the start of a 1 ps transient, because a plain operating point ignores the .ic above and
+* can leave the latches and registers anywhere.
+tran 1p 1p
+let common = (v(outp)[0] + v(outn)[0]) / 2
+let level = v(xdut.vrefp)[0]
+let gate = v(xdut.xvref.gate)[0]
 set first = "$&common"
 set vref = "$&level"
 set gate_first = "$&gate"
 alterparam iwarm = 1m
 reset
 option reltol = $&solver_reltol
-op
-let common = (v(outp) + v(outn)) / 2
+tran 1p 1p
+let common = (v(outp)[0] + v(outn)[0]) / 2
 let rcm = (common - $first) / 2m
 let network = $first * ($vref - $first) / ($vref * rcm)
-let gate_slope = (v(xdut.xvref.gate) - $gate_first) / 1m
+set network = "$&network"
+let gate_slope = (v(xdut.xvref.gate)[0] - $gate_first) / 1m
 set gate_slope = "$&gate_slope"
 * network current saved by each ampere of warm-up current
 let load_slope = 2 * $first / $vref
@@ -114,7 +117,9 @@ echo "warm-up: rcm $&rcm ohm, network $&network A, target $&target A, first gues
 
 * Pre-run. Over a window, the load less the operating point's is gm (gate_start - gate_mean)
 * less the decap's current, and gm is load_slope / gate_slope; we keep it in amperes of warm-up
-* current. The early window holds three periods of midscale from the first clock edge. The record
+* current. The network's load follows Vref+, which the first guess leaves some millivolts off in
+* the pre-run, so the load is referred back to Vref+ at the start (the bleed's fifth of it is left
+* out). The early window holds three periods of midscale from the first clock edge. The record
 * window is one cycle of the tone from 11.25 ns, two cycles of its 2 f0 load ripple. The decap is
 * taken at its nominal 2.09 nF; its 11 % spread moves a level by less than 0.03 mA a millivolt of
 * drift.
@@ -131,22 +136,52 @@ if prerun > 0
   set till = "$&till"
   tran 50p $till 0 $&max_step
   meas tran gate_start find v(xdut.xvref.gate) at=0
+  meas tran vref_start find v(xdut.vrefp) at=0
 
   meas tran gate_early avg v(xdut.xvref.gate) from=1.25n to=8.75n
   meas tran vref_early_first avg v(xdut.vrefp) from=1.25n to=3.75n
   meas tran vref_early_last avg v(xdut.vrefp) from=6.25n to=8.75n
   let decap_early = 2.09n * (vref_early_last - vref_early_first) / 5n
   let shift_early = (gate_early - gate_start) / $gate_slope + decap_early / $load_slope
+  let shift_early = shift_early + $network * ((vref_early_first + vref_early_last) / 2 - vref_start) / (vref_start * $load_slope)
 
   meas tran gate_record avg v(xdut.xvref.gate) from=11.25n to=$till
   meas tran vref_record_first avg v(xdut.vrefp) from=11.25n to=$middle
   meas tran vref_record_last avg v(xdut.vrefp) from=$middle to=$till
   let decap_record = 2.09n * (vref_record_last - vref_record_first) / ($till - $middle)
   let shift_record = (gate_record - gate_start) / $gate_slope + decap_record / $load_slope
+  let shift_record = shift_record + $network * ((vref_record_first + vref_record_last) / 2 - vref_start) / (vref_start * $load_slope)
 
-  let warm = $warm + shift_record
-  let warm_run = warm - shift_early
+  let warm = ($warm) + shift_record
+  set shift_early = "$&shift_early"
+
+  * The gate's slope is taken over 1 mA at the first operating point, and the pass device's gm
+  * follows its current, so after a large correction secant steps on operating points bring the
+  * gate to its target. A small correction is kept, because its error is small and a secant over
+  * a small step reads the operating point's own noise.
+  let target = gate_start + shift_record * $gate_slope
+  set target = "$&target"
+  set previous_warm = "$warm"
+  set previous_gate = "$&gate_start"
   set warm = "$&warm"
+  echo "pre-run: first correction to $warm A"
+  foreach step 1 2
+    let change = abs(($warm) - ($previous_warm))
+    if change > 0.1m
+      alterparam iwarm = $warm
+      reset
+      option reltol = $&solver_reltol
+      tran 1p 1p
+      let gate = v(xdut.xvref.gate)[0]
+      let slope = (gate - ($previous_gate)) / (($warm) - ($previous_warm))
+      let next = ($warm) + (($target) - gate) / slope
+      set previous_warm = "$warm"
+      set previous_gate = "$&gate"
+      set warm = "$&next"
+      echo "pre-run: secant step to $warm A"
+    end
+  end
+  let warm_run = $warm - ($shift_early)
   set warm_run = "$&warm_run"
   echo "pre-run: warm-up $warm A at the operating point, $warm_run A once the cells switch"
 end

@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only
 the specification and the plan. They worked concrete cases by reading and arithmetic, and reported
-only faults they could show. A second reading of the plan added cases C1 to C4. The table keeps
-each finding with its failing case, the fix and the test or run that covers it. "Open" means that
-the part which covers the case is not built yet, and the case stands on the pending list.
+only faults they could show. A second reading of the plan added cases C1 to C4. The plan for the
+drawn core, the model and the decoder flow was reviewed the same way once the first cut existed
+(R9 to R13), and the first cut itself was reviewed from its netlists, benches and the records of a
+clean-clone CI run (D1 to D5). The table keeps each finding with its failing case, the fix and the
+test or run that covers it. "Open" means that the part which covers the case is not built yet, and
+the case stands on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +109,83 @@ the part which covers the case is not built yet, and the case stands on the pend
        halves the span, so a DAC span of 1.9 % reads 0.94 %.
      - The load's conductance is subtracted before the span is taken.
      - Test of ``himix.static`` with a DAC resistance that varies by 1.9 %.
+   * - R9
+     - high
+     - Magic extracts every gate finger as a device, which takes the drivers from 320 instances to
+       about 2,900 and a top-level run to 30 minutes or more.
+     - The top level simulates the project's own netlist of the extracted core, with each
+       transistor's fingers merged into one instance with ``m``, all of Magic's capacitance kept and
+       every unit resistor its own instance.
+     - ``make core-netlist`` (``layout/merge_fingers.py``, tests in ``tests/test_merge.py``) and the
+       ``[[cell]]`` core of ``signoff/himix.toml``. Device count and top-level run time are in the
+       README.
+   * - R10
+     - high
+     - Top-level runs for every row, the model and a fault aimed at ``sfdr_mixing`` need more CPU time
+       than CI has, and the cell-delay fault cannot be aimed at a block bench.
+     - The clock buffer and the 19 cells form the level ``cells``, which the short bench
+       ``cell_edges`` runs into the core. It holds the rows on the span and random sigma of the cells'
+       edge times and is the target of the cell-delay fault.
+     - ``cell_edges`` at every locked corner and in its mismatch run; the fault ``cell_delay``; the
+       CI times in the README.
+   * - R11
+     - medium
+     - A 0.69 um unit is extracted as ``res_high_po_0p69``, a behavioural resistor with a voltage
+       coefficient and no temperature coefficient in ngspice, 52.6 ohm a side at tt.
+     - The unit stays the generic ``res_high_po`` at W 0.5 um, painted by ``layout/core.tcl``.
+     - LVS of ``signoff/core.toml``; ``static`` on the extracted core.
+   * - R12
+     - medium
+     - The top-level benches set midscale by ``.ic`` on the decoder registers' inner nodes, which
+       the flow renames.
+     - The decoder's reset becomes asynchronous, held at t = 0.
+     - Open: it comes with the decoder flow.
+   * - R13
+     - medium
+     - At ss_cold ``clk_dig`` lags ``clk_in`` by 0.43 ns and the flow's clock tree adds more, so hold
+       at ``clk_in`` is near zero before the derate.
+     - Setup and hold are timed at all three Liberty corners with the built tree, and the pin window
+       is restated from the routed timing.
+     - Open: it comes with the decoder flow.
+   * - D1
+     - high
+     - At ``reltol`` 1e-3 with no step cap the mixing SFDR read 1 dB above the ideal record and bin 64
+       5 dB high, against ``reltol`` 1e-4.
+     - CI settings chosen by a convergence run: ``reltol`` 2e-3 with a 10 ps step cap, within
+       0.04 dB of ``reltol`` 1e-4 with a 5 ps cap in both modes at tt.
+     - ``make convergence`` (result in the design notes); the README's figures come from these
+       settings.
+   * - D2
+     - high
+     - ``clk_latch`` lagged ``clk`` by 111 ps at ff_hot, and at ff, -40 C, 1.98 V the decoder's output
+       changed 54 ps after latch A closed. The row ``clk_dig_phase`` bounded only a proxy.
+     - The clock paths were re-tapped for a hold margin, and a row of the project's own holds the
+       margin itself.
+     - The cell bench at every locked corner and once at ff, -40 C, 1.98 V (``make crossed``).
+   * - D3
+     - medium
+     - The warm-up current came from a load fraction measured at tt, which left the crossed corners
+       drifting 2.5 to 5.6 mV and ff_hot near the 1 mV refusal.
+     - Each run finds its own warm-up from a pre-run at its corner: two levels, one for the operating
+       point and one for the time the cells switch before the first sample arrives.
+     - ``top_baseband`` and ``top_mixing`` print the drift at every corner; ``make crossed`` runs
+       them at the crossed corners; ``make warmup`` compares them with a 1 us warm-up.
+   * - D4
+     - medium
+     - The pfet switch was 6.9 % of its unit at ss_cold and 9.4 % at the slow crossed corner, with
+       P against N at 949 against 585 ohm, and a side was 52.4 ohm at tt.
+     - The pfet is 4 x 6.5 um a unit (4.54 % at the worst corner) and the unit resistor is
+       17.605 um, so a side is 50 ohm at tt with the switch counted. P against N stays up to 41 %
+       apart, because the pfet sees only Vref+ as its drive. That row is open with its three
+       attempts.
+     - ``driver`` at every locked corner (rows ``switch_ron`` and ``switch_match``) and at the
+       crossed corners; ``static`` (row ``rout_span``).
+   * - D5
+     - medium
+     - ``vref_loop`` and ``vref_startup`` never saw the core, no ``.noise`` estimate existed, the
+       driver bench was not committed, and the MIM capacitors were larger than Magic draws.
+     - Both Vref+ benches also hold the core with its drivers and the transformer. The bench
+       ``noise`` estimates the output noise, the driver bench is ``driver``, and the decap and
+       Miller capacitor are 30 um units (1.85 nF at the low cap corner).
+     - ``vref_loop`` and ``vref_startup`` at every corner; ``noise`` (row ``noise_snr``);
+       ``driver``.
