@@ -1,36 +1,19 @@
 * Himix top level
+.include spice/cells.spice
 .include spice/core.spice
 
 .subckt himix code0 code1 code2 code3 code4 code5 code6 code7 rst_n clk_in mode vref_in ibias
 + outp outn vdda vddd vss
 
-* clocks
-xclock clk_in clk clk_b clk_latch clk_latch_b clk_dig vddd vss clock_buffer
-
 * decoder, unary cells first, then binary weights 8 to 1
 xdecoder clk_dig rst_n code0 code1 code2 code3 code4 code5 code6 code7
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d18 d17 d16 d15 vddd vss decoder
 
-* conversion cells
-xcell0  d0  mode clk clk_b clk_latch clk_latch_b q0  qb0  vddd vss cell
-xcell1  d1  mode clk clk_b clk_latch clk_latch_b q1  qb1  vddd vss cell
-xcell2  d2  mode clk clk_b clk_latch clk_latch_b q2  qb2  vddd vss cell
-xcell3  d3  mode clk clk_b clk_latch clk_latch_b q3  qb3  vddd vss cell
-xcell4  d4  mode clk clk_b clk_latch clk_latch_b q4  qb4  vddd vss cell
-xcell5  d5  mode clk clk_b clk_latch clk_latch_b q5  qb5  vddd vss cell
-xcell6  d6  mode clk clk_b clk_latch clk_latch_b q6  qb6  vddd vss cell
-xcell7  d7  mode clk clk_b clk_latch clk_latch_b q7  qb7  vddd vss cell
-xcell8  d8  mode clk clk_b clk_latch clk_latch_b q8  qb8  vddd vss cell
-xcell9  d9  mode clk clk_b clk_latch clk_latch_b q9  qb9  vddd vss cell
-xcell10 d10 mode clk clk_b clk_latch clk_latch_b q10 qb10 vddd vss cell
-xcell11 d11 mode clk clk_b clk_latch clk_latch_b q11 qb11 vddd vss cell
-xcell12 d12 mode clk clk_b clk_latch clk_latch_b q12 qb12 vddd vss cell
-xcell13 d13 mode clk clk_b clk_latch clk_latch_b q13 qb13 vddd vss cell
-xcell14 d14 mode clk clk_b clk_latch clk_latch_b q14 qb14 vddd vss cell
-xcell15 d15 mode clk clk_b clk_latch clk_latch_b q15 qb15 vddd vss cell
-xcell16 d16 mode clk clk_b clk_latch clk_latch_b q16 qb16 vddd vss cell
-xcell17 d17 mode clk clk_b clk_latch clk_latch_b q17 qb17 vddd vss cell
-xcell18 d18 mode clk clk_b clk_latch clk_latch_b q18 qb18 vddd vss cell
+* clock buffer, clock trees and conversion cells
+xcells clk_in mode d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18
++ qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 qb8 qb9 qb10 qb11 qb12 qb13 qb14 qb15 qb16 qb17 qb18
++ clk_dig vddd vss cells
 
 * switch drivers and resistor network
 xcore q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18
@@ -41,10 +24,6 @@ xcore q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18
 xvref vref_in vrefp vrefp ibias vdda vss vref_buffer
 
 * estimated wire loads, dropped once the core is drawn
-cwire_clk clk vss 150f
-cwire_clk_b clk_b vss 150f
-cwire_clk_latch clk_latch vss 150f
-cwire_clk_latch_b clk_latch_b vss 150f
 cwire_clk_dig clk_dig vss 100f
 cwire_d0  d0  vss 30f
 cwire_d1  d1  vss 30f
