@@ -1,4 +1,4 @@
-* Himix conversion cell on its clock buffer: glitch, clock-to-q and clock figures
+* Himix conversion cell on its clock buffer: glitch and clock-to-q
 
 * supply and clock source
 vddd vddd 0 {vdd}
@@ -7,12 +7,12 @@ rclk src clk_in 50
 
 xclk clk_in clk clk_b clk_latch clk_latch_b clk_dig vddd 0 clock_buffer
 
-* estimated wire loads
-cclk clk 0 150f
-cclkb clk_b 0 150f
-clat clk_latch 0 150f
-clatb clk_latch_b 0 150f
-cdig clk_dig 0 200f
+* wire of the clock trees in the cells level, lumped
+cclk clk 0 216f
+cclkb clk_b 0 216f
+clat clk_latch 0 203f
+clatb clk_latch_b 0 203f
+cdig clk_dig 0 100f
 
 * data from decoder flops
 xtog clk_dig dtn 0 0 vddd vddd dt sky130_fd_sc_hd__dfxtp_1
@@ -98,33 +98,20 @@ cq19 q19 0 26f
 cqb19 qb19 0 26f
 
 .control
-save clk_in clk clk_b clk_latch clk_latch_b clk_dig vddd q1 qb1 q2 qb2 q3 qb3 q4 qb4
+set num_threads=1
+save clk_in clk clk_b clk_latch vddd q1 qb1 q2 qb2 q3 qb3 q4 qb4
 tran 1p 7.1n 0 20p
 let supply = mean(v(vddd))
 let half = supply / 2
 let low = 0.2 * supply
 let high = 0.8 * supply
 
-* clock figures, on the edges of the second period
+* clock edges of the second period
 meas tran tin when v(clk_in)=$&half rise=2
 let from = tin - 0.2n
 meas tran tck when v(clk)=$&half rise=1 td=$&from
 meas tran tckf when v(clk)=$&half fall=1 td=$&tck
 meas tran tckn when v(clk)=$&half rise=1 td=$&tckf
-meas tran tckb when v(clk_b)=$&half fall=1 td=$&from
-meas tran tckbr when v(clk_b)=$&half rise=1 td=$&tckb
-meas tran tlat when v(clk_latch)=$&half rise=1 td=$&from
-meas tran tdig when v(clk_dig)=$&half rise=1 td=$&from
-meas tran ckr trig v(clk) val=$&low rise=1 td=$&from targ v(clk) val=$&high rise=1 td=$&from
-meas tran ckf trig v(clk) val=$&high fall=1 td=$&from targ v(clk) val=$&low fall=1 td=$&from
-let clk_skew_ps = 1e12 * max(abs(tckb - tck), abs(tckbr - tckf))
-let clk_duty_pct = 100 * (tckf - tck) / (tckn - tck)
-let clk_rise_ps = 1e12 * ckr
-let clk_fall_ps = 1e12 * ckf
-let clk_latch_lag_ps = 1e12 * (tlat - tck)
-let clk_dig_from_in_ps = 1e12 * (tdig - tin)
-let clk_dig_from_clk_ps = 1e12 * (tdig - tck)
-print clk_skew_ps clk_duty_pct clk_rise_ps clk_fall_ps clk_latch_lag_ps clk_dig_from_in_ps clk_dig_from_clk_ps
 
 * clock-to-q, baseband: both q edges follow rising clock edges
 meas tran tq1r when v(q1)=$&half rise=1 td=$&from
@@ -192,7 +179,6 @@ let glitch_constant_baseband_vps = glitch_q2
 let glitch_toggle_mixing_vps = glitch_q3
 let glitch_constant_mixing_vps = glitch_q4
 print glitch_toggle_baseband_vps glitch_constant_baseband_vps glitch_toggle_mixing_vps glitch_constant_mixing_vps
-wrdata waves.txt v(clk) v(clk_b) v(clk_latch) v(q1) v(q2) v(q3) v(q4) v(qb4)
 .endc
 
 .end

@@ -78,27 +78,27 @@ C {lab_pin.sym} 1520 -470 0 1 {name=l37 lab=sa}
 C {lab_pin.sym} 1520 -530 0 1 {name=l38 lab=fa}
 C {lab_pin.sym} 1520 -500 0 1 {name=l39 lab=vddd}
 C {lab_pin.sym} 1480 -500 0 0 {name=l40 lab=clk_latch_b}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -500 0 0 {name=MA4p L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -500 0 0 {name=MA4p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1920 -470 0 1 {name=l41 lab=a}
 C {lab_pin.sym} 1920 -530 0 1 {name=l42 lab=vddd}
 C {lab_pin.sym} 1920 -500 0 1 {name=l43 lab=vddd}
 C {lab_pin.sym} 1880 -500 0 0 {name=l44 lab=ta}
-T {W 1/3: drives the selector and keeps its kickback off the storage nodes} 1960 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -500 0 0 {name=MA4n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+T {W 2/6: drives the selector and keeps its kickback off the storage nodes, wide for edge mismatch} 1960 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -500 0 0 {name=MA4n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2320 -530 0 1 {name=l45 lab=a}
 C {lab_pin.sym} 2320 -470 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 2320 -500 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2280 -500 0 0 {name=l48 lab=ta}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MA5p L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MA5p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -670 0 1 {name=l49 lab=a_b}
 C {lab_pin.sym} 320 -730 0 1 {name=l50 lab=vddd}
 C {lab_pin.sym} 320 -700 0 1 {name=l51 lab=vddd}
 C {lab_pin.sym} 280 -700 0 0 {name=l52 lab=sa}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MA5n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MA5n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 -730 0 1 {name=l53 lab=a_b}
 C {lab_pin.sym} 720 -670 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 720 -700 0 1 {name=l55 lab=vss}
@@ -178,100 +178,100 @@ C {lab_pin.sym} 720 -1070 0 1 {name=l101 lab=sb}
 C {lab_pin.sym} 720 -1130 0 1 {name=l102 lab=fb}
 C {lab_pin.sym} 720 -1100 0 1 {name=l103 lab=vddd}
 C {lab_pin.sym} 680 -1100 0 0 {name=l104 lab=clk_latch}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -1100 0 0 {name=MB4p L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -1100 0 0 {name=MB4p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 -1070 0 1 {name=l105 lab=b}
 C {lab_pin.sym} 1120 -1130 0 1 {name=l106 lab=vddd}
 C {lab_pin.sym} 1120 -1100 0 1 {name=l107 lab=vddd}
 C {lab_pin.sym} 1080 -1100 0 0 {name=l108 lab=tb}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -1100 0 0 {name=MB4n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1100 0 0 {name=MB4n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 -1130 0 1 {name=l109 lab=b}
 C {lab_pin.sym} 1520 -1070 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 1520 -1100 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1480 -1100 0 0 {name=l112 lab=tb}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -1100 0 0 {name=MB5p L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -1100 0 0 {name=MB5p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1920 -1070 0 1 {name=l113 lab=b_b}
 C {lab_pin.sym} 1920 -1130 0 1 {name=l114 lab=vddd}
 C {lab_pin.sym} 1920 -1100 0 1 {name=l115 lab=vddd}
 C {lab_pin.sym} 1880 -1100 0 0 {name=l116 lab=sb}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -1100 0 0 {name=MB5n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -1100 0 0 {name=MB5n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2320 -1130 0 1 {name=l117 lab=b_b}
 C {lab_pin.sym} 2320 -1070 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 2320 -1100 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 2280 -1100 0 0 {name=l120 lab=sb}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -1300 0 0 {name=MP0n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1300 0 0 {name=MP0n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -1330 0 1 {name=l121 lab=mp}
 C {lab_pin.sym} 320 -1270 0 1 {name=l122 lab=a_b}
 C {lab_pin.sym} 320 -1300 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 280 -1300 0 0 {name=l124 lab=clk}
-T {W 1/3: selector, p wide for equal rise and fall delay through the gate} 360 -1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -1300 0 0 {name=MP0p L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}
+T {W 2/6: selector, p wide for equal rise and fall, twice the minimum to halve the edge mismatch} 360 -1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -1300 0 0 {name=MP0p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 -1270 0 1 {name=l125 lab=mp}
 C {lab_pin.sym} 720 -1330 0 1 {name=l126 lab=a_b}
 C {lab_pin.sym} 720 -1300 0 1 {name=l127 lab=vddd}
 C {lab_pin.sym} 680 -1300 0 0 {name=l128 lab=clk_b}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -1300 0 0 {name=MP1n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 -1300 0 0 {name=MP1n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 -1330 0 1 {name=l129 lab=mp}
 C {lab_pin.sym} 1120 -1270 0 1 {name=l130 lab=b_b}
 C {lab_pin.sym} 1120 -1300 0 1 {name=l131 lab=vss}
 C {lab_pin.sym} 1080 -1300 0 0 {name=l132 lab=clk_b}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -1300 0 0 {name=MP1p L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -1300 0 0 {name=MP1p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 -1270 0 1 {name=l133 lab=mp}
 C {lab_pin.sym} 1520 -1330 0 1 {name=l134 lab=b_b}
 C {lab_pin.sym} 1520 -1300 0 1 {name=l135 lab=vddd}
 C {lab_pin.sym} 1480 -1300 0 0 {name=l136 lab=clk}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -1300 0 0 {name=MN0n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -1300 0 0 {name=MN0n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1920 -1330 0 1 {name=l137 lab=mn}
 C {lab_pin.sym} 1920 -1270 0 1 {name=l138 lab=a}
 C {lab_pin.sym} 1920 -1300 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 1880 -1300 0 0 {name=l140 lab=clk}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 -1300 0 0 {name=MN0p L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -1300 0 0 {name=MN0p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2320 -1270 0 1 {name=l141 lab=mn}
 C {lab_pin.sym} 2320 -1330 0 1 {name=l142 lab=a}
 C {lab_pin.sym} 2320 -1300 0 1 {name=l143 lab=vddd}
 C {lab_pin.sym} 2280 -1300 0 0 {name=l144 lab=clk_b}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -1500 0 0 {name=MN1n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -1500 0 0 {name=MN1n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -1530 0 1 {name=l145 lab=mn}
 C {lab_pin.sym} 320 -1470 0 1 {name=l146 lab=b}
 C {lab_pin.sym} 320 -1500 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 280 -1500 0 0 {name=l148 lab=clk_b}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -1500 0 0 {name=MN1p L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -1500 0 0 {name=MN1p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 -1470 0 1 {name=l149 lab=mn}
 C {lab_pin.sym} 720 -1530 0 1 {name=l150 lab=b}
 C {lab_pin.sym} 720 -1500 0 1 {name=l151 lab=vddd}
 C {lab_pin.sym} 680 -1500 0 0 {name=l152 lab=clk}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -1500 0 0 {name=MQ0p L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -1500 0 0 {name=MQ0p L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 -1470 0 1 {name=l153 lab=q}
 C {lab_pin.sym} 1120 -1530 0 1 {name=l154 lab=vddd}
 C {lab_pin.sym} 1120 -1500 0 1 {name=l155 lab=vddd}
 C {lab_pin.sym} 1080 -1500 0 0 {name=l156 lab=mp}
-T {W 2/5: switch driver input plus 20 fF in about 60 ps} 1160 -1560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -1500 0 0 {name=MQ0n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+T {W 4/10: switch driver input plus 20 fF, with room for a driver input 1.5 times larger} 1160 -1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1500 0 0 {name=MQ0n L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 -1530 0 1 {name=l157 lab=q}
 C {lab_pin.sym} 1520 -1470 0 1 {name=l158 lab=vss}
 C {lab_pin.sym} 1520 -1500 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1480 -1500 0 0 {name=l160 lab=mp}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -1500 0 0 {name=MQ1p L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -1500 0 0 {name=MQ1p L=0.15 W=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1920 -1470 0 1 {name=l161 lab=q_b}
 C {lab_pin.sym} 1920 -1530 0 1 {name=l162 lab=vddd}
 C {lab_pin.sym} 1920 -1500 0 1 {name=l163 lab=vddd}
 C {lab_pin.sym} 1880 -1500 0 0 {name=l164 lab=mn}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -1500 0 0 {name=MQ1n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -1500 0 0 {name=MQ1n L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2320 -1530 0 1 {name=l165 lab=q_b}
 C {lab_pin.sym} 2320 -1470 0 1 {name=l166 lab=vss}
 C {lab_pin.sym} 2320 -1500 0 1 {name=l167 lab=vss}
