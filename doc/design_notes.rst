@@ -8,26 +8,94 @@ hand-written SPICE levels), none from a layout.
 Clock buffer and cell
 ---------------------
 
-clk_dig used up the decoder's setup margin
-   ``clk_dig`` was first taken two inverters after ``clk`` and lagged it by 164 ps. It is now
-   driven from the node before the ``clk`` driver, with a matching dummy on the ``clk_b`` side,
-   and lags ``clk`` by 19 to 37 ps over the three corners (``cell_glitch`` at tt, ss_cold and
-   ff_hot).
+Every cell hung on one clock net
+   The first cut tied all 19 cells to the four clock nets with a lumped 150 fF each, so neither
+   the wire between the cells nor a slip in the tree could show. The clock buffer, the four clock
+   trees and the 19 cells now form their own SPICE level (``spice/cells.spice``), which the top
+   level and ``cell_edges`` both use. Each tree runs along a row of 16 slots at an estimated
+   pitch of 40 um, and every branch ends at the centre of the span it serves (halves, quarters,
+   pairs, slots), so the path from the root is 300 um of met3 to every slot and cells j and
+   14 - j hang at the same depth. The four binary cells share the last slot through two more
+   short levels. The cells' outputs ahead of the switch drivers then switch within 0.23 to
+   0.26 ps of each other (``q_span_ps``, ``cell_edges`` at tt, ss_cold and ff_hot, schematic).
 
 q rose later than it fell
    The selector's pass gates passed a high level more slowly than a low one, which gave 26 ps
    between rise and fall and 16 ps between ``q`` and ``q_b``. Widening the p side of the latch
    output buffers and of the selector to 3 um brought rise against fall to 1 to 8 ps.
 
-clk and clk_b skew swung with one p/n ratio
-   The two paths' pull-up and pull-down delays differ, and one weak cross-coupled pair could not
-   hold them together. A second pair on the outputs and a trimmed p width in the stage before the
-   drivers gave 3.7 ps at tt. The skew is still 6.6 ps at ss_cold and 5.3 ps at ff_hot against
-   the 5 ps budget, because the pass gate that stands in for an inversion does not track an
-   inverter over corners. A path of the same gates on both sides is the likely fix.
+Latch A closed only 54 ps before the decoder's outputs moved
+   ``clk_dig`` ran within 19 to 37 ps of ``clk``, while latch A closes on ``clk_latch`` about
+   two gate delays later. At ff, -40 C, 1.98 V the decoder's ``dfxtp_1`` outputs changed only
+   54 ps after ``clk_latch``. ``clk_dig`` is now taken from ``t2`` through three inverters (2/6,
+   4/12, 12/36), with a dummy of the first on ``y``, so it follows ``clk`` by 56 to 106 ps. The
+   margin below is the decoder output's change at the cell minus the later of ``clk_latch``
+   rising and ``clk_latch_b`` falling at that cell, worst of the 19 cells and of both data edges
+   (``latch_hold_ps``, ``cell_edges``, schematic, with 19 kit flops as the output register).
+
+   =========================  ======  ========  =======  =======
+   Figure                     tt      ss_cold   ff_hot   ff_cold
+   =========================  ======  ========  =======  =======
+   latch A hold margin, ps    201     307       155      136
+   ``clk_dig`` after clk_in   522     645       447      410
+   ``clk_dig`` after ``clk``  80      106       66       56
+   ``clk_latch`` after clk    149     205       123      113
+   =========================  ======  ========  =======  =======
+
+   Setup stays clear. A decoder output that settles 2.2 ns after ``clk_dig`` at ss_cold is in
+   place 194 ps before the next rising edge of ``clk`` and 400 ps before latch A closes.
+
+clk and clk_b skew swung with the corner
+   The first cut met the 5 ps budget at tt only (6.6 ps at ss_cold, 5.3 ps at ff_hot), and on
+   the clock trees it read 5.8, 6.0 and 7.6 ps at tt, ss_cold and ff_hot. We split the skew into
+   a delay offset between the two paths and a rise against fall asymmetry shared by both
+   outputs, which is half the difference of ``clk_b`` falling after ``clk`` rises and ``clk_b``
+   rising after ``clk`` falls. The shared part was most of it and changed sign between ss_cold
+   (-2.9 ps) and the other corners (+4 to +8 ps). Because the outputs have opposite polarity, the
+   two paths together always hold an odd number of inverting stages, so one stage's asymmetry
+   is left over whatever gates the paths use. A path of the same gates on both sides therefore
+   cannot remove it. Three attempts were made (``clock_buffer`` on its trees and 19 cells,
+   scratch bench at tt, ss_cold, ff_hot and the crossed corners, schematic):
+
+   1. A stronger output pair (2/6 to 6/18) made ss_cold worse (8.7 ps), because the pair's own
+      p/n ratio moves with the corner.
+   2. The sensitivity of both parts to each size at every corner was measured and fitted. The
+      stage before the drivers (``MT2``, ``MB2``) is now weak, 3/9.85, so that its asymmetry
+      cancels that of the stages around it over corners, and the cross-coupled pair on ``t2`` and
+      ``y`` is stronger than that stage (5/13.6), so the two nodes flip together. The output pair
+      is gone, and ``MT1`` and the pass gate were trimmed. This gave 0.7 to 3.7 ps over the five
+      corners, with every mismatch sample at tt toggling and the skew's sigma at 0.5 ps.
+   3. Doubling the selector devices for mismatch (below) slowed the clock edges and put ss_cold
+      back at 9.9 ps. Final drivers of 30/85.5 in place of 20/57 restored it.
+
+   Now the skew is 1.64, 2.48 and 1.58 ps and the duty cycle 50.00, 50.90 and 49.68 % at tt,
+   ss_cold and ff_hot (``cell_edges``, schematic), and 3.19 ps at ff_cold. The price is a longer
+   path (``clk`` about 440 ps after clk_in at tt) and slow edges inside the buffer (180 to 190 ps
+   from 20 to 80 % at ``t2`` at tt), which make the clock more sensitive to supply noise than a
+   chain of fast stages would be.
 
 A cross-coupled pair on the first split pushed the duty cycle to 53.9 %
    It fought the always-on pass gate at ss_cold. It was removed.
+
+Edge times spread by more than the random budget
+   In a fixed-seed mismatch run at tt the 15 unary cells' edges at the switch nodes spread with a
+   sigma of 2.1 to 2.8 ps. At ``q``, ahead of the drivers, the spread was 1.31 to 1.46 ps, so the
+   drivers carry the larger part. The selector's pass gates, the latch output buffers that feed
+   them and the output inverters are now twice as wide (2/6, 2/6 and 4/10), which took the
+   sigma at ``q`` to 0.66 to 0.76 ps (``q_sigma_ps``, five samples). At the switch nodes it is
+   still 1.56 to 2.27 ps against 1.5 ps (``unary_sigma_ps``, ``cell_edges``, schematic), and
+   stays on the pending list until the drivers' own mismatch shrinks. The first stage of every
+   driver (2/1 um at L 0.15) is the smallest device on the path. The wider output inverter also
+   leaves room for a driver input 1.5 times larger.
+
+Edge span at the switch nodes
+   ``cell_edges`` prints for every cell the delay from the clk_in edge to the crossing of
+   ``swp`` and ``swn`` (``cellK_rise_ps`` and ``cellK_fall_ps``, the mean over the rising and the
+   falling clock edge), and the span over the 19 cells of each of the four edges. The span is
+   5.35, 6.97 and 3.86 ps at tt, ss_cold and ff_hot against 2 ps, while the cells themselves
+   switch within 0.26 ps. The binary drivers switch later than ``switch_driver_w16`` (w1 by
+   5.1 ps at tt), which is the drivers' own delay span. The row stays on the pending list until
+   the drivers are matched, and so does the fault aimed at it.
 
 A glitch measure read past the end of the run
    At ss_cold the window ran out of the transient, and the failed measure kept an old value
@@ -36,20 +104,21 @@ A glitch measure read past the end of the run
 Glitch at q on the deselecting edge
    ``make glitch`` runs one cell on its clock buffer, loaded by a w16 switch driver and its
    resistors, with data toggling every period against constant data, in both modes. The area of
-   ``q``'s excursion on the deselecting edge (V ps, ``cell_glitch``, schematic) was:
+   ``q``'s excursion on the deselecting edge (V ps, ``cell_glitch``, schematic) is:
 
    ==========================  =======  ========
    Case                        ff_hot   ss_cold
    ==========================  =======  ========
-   baseband, data toggling     0.193    0.169
-   baseband, data constant     0.101    0.169
-   mixing, data toggling       0.570    0.214
+   baseband, data toggling     0.126    0.163
+   baseband, data constant     0.118    0.163
+   mixing, data toggling       0.238    0.309
    mixing, data constant       0.000    0.000
    ==========================  =======  ========
 
    In mixing mode with toggling data ``q`` moves on that edge, and only its overshoot past the
    settled value is counted. The data-dependent part in baseband is under 0.1 V ps, about 0.1 %
-   of one output edge, because latch A only opens after the selector has left it.
+   of one output edge, because latch A only opens after the selector has left it. The first cut
+   read up to 0.570 V ps (mixing, toggling, ff_hot).
 
 Switch drivers and core
 -----------------------
