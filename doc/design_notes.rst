@@ -83,10 +83,12 @@ Edge times spread by more than the random budget
    drivers carry the larger part. The selector's pass gates, the latch output buffers that feed
    them and the output inverters are now twice as wide (2/6, 2/6 and 4/10), which took the
    sigma at ``q`` to 0.66 to 0.76 ps (``q_sigma_ps``, five samples). At the switch nodes it is
-   still 1.56 to 2.27 ps against 1.5 ps (``unary_sigma_ps``, ``cell_edges``, schematic), and
+   still 1.56 to 2.27 ps in the same run against 1.5 ps (``unary_sigma_ps``, ``cell_edges``,
+   schematic), and
    stays on the pending list until the drivers' own mismatch shrinks. The first stage of every
    driver (2/1 um at L 0.15) is the smallest device on the path. The wider output inverter also
-   leaves room for a driver input 1.5 times larger.
+   brought the ``q`` edge at ss_cold from 80 to 51 ps (``cell_glitch``), which leaves room for a
+   driver input 1.5 times larger.
 
 Edge span at the switch nodes
    ``cell_edges`` prints for every cell the delay from the clk_in edge to the crossing of
@@ -96,6 +98,15 @@ Edge span at the switch nodes
    switch within 0.26 ps. The binary drivers switch later than ``switch_driver_w16`` (w1 by
    5.1 ps at tt), which is the drivers' own delay span. The row stays on the pending list until
    the drivers are matched, and so does the fault aimed at it.
+
+cell_edges ran close to its two minutes
+   The bench holds the cells level, the core with its 510 resistors, 19 kit flops and the
+   transformer for 14 ns. With the kit's models at reltol 1e-4 it took 102 to 143 s of wall time
+   on the shared machine. KLU took a quarter off and moved no edge by as much as 0.001 ps. Without
+   the 10 ps cap on the step the run took four times as long. A run now takes 43 to 92 s
+   (``cell_edges`` at tt, ss_cold and ff_hot with three mismatch samples each, eight cores
+   shared with other jobs). The last edge arrives near 13.6 ns at ss_cold, so the clock starts at
+   t = 0 to keep it inside the 14 ns run.
 
 A glitch measure read past the end of the run
    At ss_cold the window ran out of the transient, and the failed measure kept an old value
