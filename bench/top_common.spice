@@ -55,11 +55,11 @@ iwarm_p 0 outp pwl(0 {iwarm} 1.2n {iwarm} 1.4n {iwarm_run} 10.2n {iwarm_run} 10.
 iwarm_n 0 outn pwl(0 {iwarm} 1.2n {iwarm} 1.4n {iwarm_run} 10.2n {iwarm_run} 10.4n 0)
 * midscale everywhere at the operating point: latch A of every cell and the master latch of
 * every decoder register, which hold while the clock is high
-.ic v(xdut.xcell0.sa)={vdd} v(xdut.xcell1.sa)={vdd} v(xdut.xcell2.sa)={vdd} v(xdut.xcell3.sa)={vdd}
-+ v(xdut.xcell4.sa)={vdd} v(xdut.xcell5.sa)={vdd} v(xdut.xcell6.sa)={vdd} v(xdut.xcell7.sa)={vdd}
-+ v(xdut.xcell8.sa)=0 v(xdut.xcell9.sa)=0 v(xdut.xcell10.sa)=0 v(xdut.xcell11.sa)=0
-+ v(xdut.xcell12.sa)=0 v(xdut.xcell13.sa)=0 v(xdut.xcell14.sa)=0 v(xdut.xcell15.sa)=0
-+ v(xdut.xcell16.sa)=0 v(xdut.xcell17.sa)=0 v(xdut.xcell18.sa)=0
+.ic v(xdut.xcells.xcell0.sa)={vdd} v(xdut.xcells.xcell1.sa)={vdd} v(xdut.xcells.xcell2.sa)={vdd} v(xdut.xcells.xcell3.sa)={vdd}
++ v(xdut.xcells.xcell4.sa)={vdd} v(xdut.xcells.xcell5.sa)={vdd} v(xdut.xcells.xcell6.sa)={vdd} v(xdut.xcells.xcell7.sa)={vdd}
++ v(xdut.xcells.xcell8.sa)=0 v(xdut.xcells.xcell9.sa)=0 v(xdut.xcells.xcell10.sa)=0 v(xdut.xcells.xcell11.sa)=0
++ v(xdut.xcells.xcell12.sa)=0 v(xdut.xcells.xcell13.sa)=0 v(xdut.xcells.xcell14.sa)=0 v(xdut.xcells.xcell15.sa)=0
++ v(xdut.xcells.xcell16.sa)=0 v(xdut.xcells.xcell17.sa)=0 v(xdut.xcells.xcell18.sa)=0
 .ic v(xdut.xdecoder.xsample0.a_634_159#)=0 v(xdut.xdecoder.xsample1.a_634_159#)=0
 + v(xdut.xdecoder.xsample2.a_634_159#)=0 v(xdut.xdecoder.xsample3.a_634_159#)=0
 + v(xdut.xdecoder.xsample4.a_634_159#)=0 v(xdut.xdecoder.xsample5.a_634_159#)=0
