@@ -2,63 +2,73 @@
 
 # Switch drivers, the chain from q to swp as drawn in xschem/switch_driver_w*.sch. The chain from
 # q_b to swn is the same with q_b, swn and the _n nets. Bodies: nfet on vss, pfet on its source.
+# A gate load has drain and source on its rail, and dummy is the output of the missing units.
 #   driver device type  W     mult  drain   gate    source
 set driver_devices {
-    w16  M1   pfet  2     1     stage1  q       vdda
-    w16  M2   nfet  1     1     stage1  q       vss
-    w16  M3   pfet  4.8   2     stage2  stage1  vdda
-    w16  M4   nfet  4.8   1     stage2  stage1  vss
-    w16  M5   pfet  3.5   16    gate    stage2  vdda
-    w16  M6   nfet  1.5   16    gate    stage2  vss
-    w16  M7   pfet  6.5   32    sw      gate    vrefp
-    w16  M8   nfet  1.63  16    sw      gate    vss
-    w8   M1   pfet  2     1     stage1  q       vdda
-    w8   M2   nfet  1     1     stage1  q       vss
-    w8   M3   pfet  4.8   2     stage2  stage1  vdda
-    w8   M4   nfet  4.8   1     stage2  stage1  vss
-    w8   M5   pfet  3.5   8     gate    stage2  vdda
-    w8   M6   nfet  1.5   8     gate    stage2  vss
-    w8   M7   pfet  3.5   8     dummy   stage2  vdda
-    w8   M8   nfet  1.5   8     dummy   stage2  vss
-    w8   M9   pfet  6.5   16    sw      gate    vrefp
-    w8   M10  nfet  1.63  8     sw      gate    vss
-    w4   M1   pfet  2     1     stage1  q       vdda
-    w4   M2   nfet  1     1     stage1  q       vss
-    w4   M3   pfet  4.8   2     stage2  stage1  vdda
-    w4   M4   nfet  4.8   1     stage2  stage1  vss
-    w4   M5   pfet  3.5   4     gate    stage2  vdda
-    w4   M6   nfet  1.5   4     gate    stage2  vss
-    w4   M7   pfet  3.5   12    dummy   stage2  vdda
-    w4   M8   nfet  1.5   12    dummy   stage2  vss
-    w4   M9   pfet  6.5   8     sw      gate    vrefp
-    w4   M10  nfet  1.63  4     sw      gate    vss
-    w2   M1   pfet  2     1     stage1  q       vdda
-    w2   M2   nfet  1     1     stage1  q       vss
-    w2   M3   pfet  4.8   2     stage2  stage1  vdda
-    w2   M4   nfet  4.8   1     stage2  stage1  vss
-    w2   M5   pfet  3.5   2     gate    stage2  vdda
-    w2   M6   nfet  1.5   2     gate    stage2  vss
-    w2   M7   pfet  3.5   14    dummy   stage2  vdda
-    w2   M8   nfet  1.5   14    dummy   stage2  vss
-    w2   M9   pfet  6.5   4     sw      gate    vrefp
-    w2   M10  nfet  1.63  2     sw      gate    vss
-    w1   M1   pfet  2     1     stage1  q       vdda
-    w1   M2   nfet  1     1     stage1  q       vss
-    w1   M3   pfet  4.8   2     stage2  stage1  vdda
-    w1   M4   nfet  4.8   1     stage2  stage1  vss
-    w1   M5   pfet  3.5   1     gate    stage2  vdda
-    w1   M6   nfet  1.5   1     gate    stage2  vss
-    w1   M7   pfet  3.5   15    dummy   stage2  vdda
-    w1   M8   nfet  1.5   15    dummy   stage2  vss
-    w1   M9   pfet  6.5   2     sw      gate    vrefp
-    w1   M10  nfet  1.63  1     sw      gate    vss
+    w16  M1   pfet  4     1     stage1  q       vdda
+    w16  M2   nfet  2     1     stage1  q       vss
+    w16  M3   pfet  1.3   16    stage2  stage1  vdda
+    w16  M4   nfet  0.7   16    stage2  stage1  vss
+    w16  M5   pfet  6.5   16    gate    stage2  vdda
+    w16  M6   nfet  3.25  16    gate    stage2  vss
+    w16  M7   pfet  6.5   64    sw      gate    vrefp
+    w16  M8   nfet  3.01  16    sw      gate    vss
+    w8   M1   pfet  4     1     stage1  q       vdda
+    w8   M2   nfet  2     1     stage1  q       vss
+    w8   M3   pfet  1.3   8     stage2  stage1  vdda
+    w8   M4   nfet  0.7   8     stage2  stage1  vss
+    w8   M5   pfet  1.3   8     dummy   stage1  vdda
+    w8   M6   nfet  0.7   8     dummy   stage1  vss
+    w8   M7   pfet  6.5   8     vdda    dummy   vdda
+    w8   M8   nfet  3.25  8     vss     dummy   vss
+    w8   M9   pfet  6.5   8     gate    stage2  vdda
+    w8   M10  nfet  3.25  8     gate    stage2  vss
+    w8   M11  pfet  6.5   32    sw      gate    vrefp
+    w8   M12  nfet  3.01  8     sw      gate    vss
+    w4   M1   pfet  4     1     stage1  q       vdda
+    w4   M2   nfet  2     1     stage1  q       vss
+    w4   M3   pfet  1.3   4     stage2  stage1  vdda
+    w4   M4   nfet  0.7   4     stage2  stage1  vss
+    w4   M5   pfet  1.3   12    dummy   stage1  vdda
+    w4   M6   nfet  0.7   12    dummy   stage1  vss
+    w4   M7   pfet  6.5   12    vdda    dummy   vdda
+    w4   M8   nfet  3.25  12    vss     dummy   vss
+    w4   M9   pfet  6.5   4     gate    stage2  vdda
+    w4   M10  nfet  3.25  4     gate    stage2  vss
+    w4   M11  pfet  6.5   16    sw      gate    vrefp
+    w4   M12  nfet  3.01  4     sw      gate    vss
+    w2   M1   pfet  4     1     stage1  q       vdda
+    w2   M2   nfet  2     1     stage1  q       vss
+    w2   M3   pfet  1.3   2     stage2  stage1  vdda
+    w2   M4   nfet  0.7   2     stage2  stage1  vss
+    w2   M5   pfet  1.3   14    dummy   stage1  vdda
+    w2   M6   nfet  0.7   14    dummy   stage1  vss
+    w2   M7   pfet  6.5   14    vdda    dummy   vdda
+    w2   M8   nfet  3.25  14    vss     dummy   vss
+    w2   M9   pfet  6.5   2     gate    stage2  vdda
+    w2   M10  nfet  3.25  2     gate    stage2  vss
+    w2   M11  pfet  6.5   8     sw      gate    vrefp
+    w2   M12  nfet  3.01  2     sw      gate    vss
+    w1   M1   pfet  4     1     stage1  q       vdda
+    w1   M2   nfet  2     1     stage1  q       vss
+    w1   M3   pfet  1.3   1     stage2  stage1  vdda
+    w1   M4   nfet  0.7   1     stage2  stage1  vss
+    w1   M5   pfet  1.3   15    dummy   stage1  vdda
+    w1   M6   nfet  0.7   15    dummy   stage1  vss
+    w1   M7   pfet  6.5   15    vdda    dummy   vdda
+    w1   M8   nfet  3.25  15    vss     dummy   vss
+    w1   M9   pfet  6.5   1     gate    stage2  vdda
+    w1   M10  nfet  3.25  1     gate    stage2  vss
+    w1   M11  pfet  6.5   4     sw      gate    vrefp
+    w1   M12  nfet  3.01  1     sw      gate    vss
 }
 set gate_length 0.15
 
-# Stages of the chain, input and output net, drawn bottom to top
+# Stages of the chain, input and output net, drawn bottom to top; the gate loads drive nothing
 set stages {
     {q       stage1}
     {stage1  stage2}
+    {dummy   {}}
     {stage2  gate}
     {gate    sw}
 }
@@ -73,6 +83,10 @@ set row_pitch 4.0
 set axis_gap 2.0
 set column_pitch 11.0
 set max_fingers 16
+set escape_width 1.5
+set escape_levels 3
+set escape_pitch 0.5
+set escape_clearance 0.3
 set riser_pitch 1.6
 set track_pitch 2.0
 set track_width 1.5
@@ -391,31 +405,68 @@ proc draw_array {side name} {
 
 # Switch drivers
 
+# Source strips start at the parity of the first finger where the drain net changes, so that
+# fingers of two drain nets meet at a source strip.
+proc source_parity {finger_nets} {
+    for {set i 1} {$i < [llength $finger_nets]} {incr i} {
+        if {[lindex $finger_nets $i] ne [lindex $finger_nets [expr {$i - 1}]]} {
+            return [expr {$i % 2}]
+        }
+    }
+    return 0
+}
+
+# Net of every strip of a device with the given drain net on each finger
+proc strip_nets {source parity finger_nets} {
+    set nets {}
+    for {set s 0} {$s <= [llength $finger_nets]} {incr s} {
+        if {$s % 2 == $parity} {
+            lappend nets $source
+            continue
+        }
+        set left [lindex $finger_nets [expr {$s - 1}]]
+        set right [lindex $finger_nets $s]
+        if {$left ne "" && $right ne "" && $left ne $right} {
+            error "drain strip $s lies between $left and $right"
+        }
+        lappend nets [expr {$left ne "" ? $left : $right}]
+    }
+    return $nets
+}
+
+# Gate pads above and below the strips joined by metal1 bars
+proc gate_bars {record x y} {
+    set result [dict create]
+    foreach side {top bottom} sign {1 -1} {
+        set pads [dict get $record $side]
+        set xs {}
+        foreach pad $pads { lappend xs [lindex $pad 0] }
+        set xs [lsort -real $xs]
+        set pad_y [expr {$y + [lindex $pads 0 1]}]
+        set bar_y [expr {$pad_y + $sign * 0.045}]
+        hwire metal1 [expr {$x + [lindex $xs 0] - 0.145}] [expr {$x + [lindex $xs end] + 0.145}] $bar_y 0.32
+        dict set result gate_$side [list [expr {$x + [lindex $xs 0]}] [expr {$x + [lindex $xs end]}] $bar_y]
+    }
+    return $result
+}
+
 # Metal over one device: strip contacts of each net joined by a metal2 bar at its own level,
-# gate pads joined by metal1 bars, guard ring tied to the source.
-# finger_nets gives the drain net of every finger; source strips have the given parity.
-proc wire_device {record x y source parity finger_nets bars guard_side} {
+# guard ring tied to the source. nets gives the net of every strip.
+proc wire_device {record x y source nets bars guard_side} {
     set width [dict get $record width]
-    set strips [dict get $record strips]
     set levels [llength $bars]
     set pitch [expr {double($width) / $levels}]
     set bar [expr {min(0.8, $pitch - 0.18)}]
-    set result [dict create]
+    set result [gate_bars $record $x $y]
     foreach net $bars {
         set i [lsearch $bars $net]
         set level_y [expr {$y - $width / 2.0 + ($i + 0.5) * $pitch}]
         set xs {}
-        for {set s 0} {$s < [llength $strips]} {incr s} {
-            if {$net eq $source} {
-                set mine [expr {$s % 2 == $parity}]
-            } else {
-                set mine [expr {$s % 2 != $parity && ([lindex $finger_nets [expr {$s - 1}]] eq $net \
-                    || [lindex $finger_nets $s] eq $net)}]
-            }
-            if {!$mine} continue
-            set sx [expr {$x + [lindex $strips $s]}]
+        foreach offset [dict get $record strips] strip_net $nets {
+            if {$strip_net ne $net} continue
+            set sx [expr {$x + $offset}]
             lappend xs $sx
-            centred metal1 $sx $level_y 0.26 [expr {$bar}]
+            centred metal1 $sx $level_y 0.26 $bar
             cut via1 $sx $level_y 0.26 [expr {$bar - 0.06}]
         }
         hwire metal2 [expr {[lindex $xs 0] - 0.16}] [expr {[lindex $xs end] + 0.16}] $level_y $bar
@@ -431,19 +482,76 @@ proc wire_device {record x y source parity finger_nets bars guard_side} {
     via1 $gx $sy
     hwire metal2 [expr {min($gx, $sx1) - 0.16}] [expr {max($gx, $sx2) + 0.16}] $sy $sh
     dict set result $source [list [expr {min($gx, $sx1)}] [expr {max($gx, $sx2)}] $sy $sh]
+    return $result
+}
 
-    # gate bars above and below the strips, widened away from them for the vias
-    foreach side {top bottom} sign {1 -1} {
-        set pads [dict get $record $side]
-        if {[llength $pads] == 0} continue
-        set xs {}
-        foreach pad $pads { lappend xs [lindex $pad 0] }
-        set xs [lsort -real $xs]
-        set pad_y [expr {$y + [lindex $pads 0 1]}]
-        set bar_y [expr {$pad_y + $sign * 0.045}]
-        hwire metal1 [expr {$x + [lindex $xs 0] - 0.145}] [expr {$x + [lindex $xs end] + 0.145}] $bar_y 0.32
-        dict set result gate_$side [list [expr {$x + [lindex $xs 0]}] [expr {$x + [lindex $xs end]}] $bar_y]
+# A device narrower than escape_width has no room for a metal2 bar per net across its strips.
+# Each strip drops on metal2 below the device instead, to a metal1 bar at the level of its net
+# (levels lists the nets from the device down), and each bar runs on metal1 to its target,
+# a metal3 track or rail. A drop that passes a target would be shorted by its via stack, so
+# the lowest level goes to the net whose target lies among the strips.
+proc wire_escaped {record x y nets levels targets guard_side} {
+    set width [dict get $record width]
+    set contact [expr {min(0.52, $width - 0.18)}]
+    lassign [dict get $record guard] gx1 gy1 gx2 gy2
+    set top [expr {$y + $gy1 - $::escape_clearance}]
+    set result [gate_bars $record $x $y]
+
+    # strip contacts and drops
+    set drops [dict create]
+    foreach offset [dict get $record strips] net $nets {
+        set sx [expr {$x + $offset}]
+        set level [lsearch $levels $net]
+        set ly [expr {$top - $level * $::escape_pitch}]
+        centred metal1 $sx $y 0.26 $contact
+        cut via1 $sx $y 0.26 [expr {$contact - 0.06}]
+        vwire metal2 $sx $ly [expr {$y + $contact / 2.0}] 0.26
+        via1 $sx $ly
+        dict lappend drops $net [list $sx $level]
     }
+
+    # guard ring down to the source level
+    set source [lindex $levels 0]
+    set gx [expr {$x + ($guard_side < 0 ? $gx1 : $gx2)}]
+    cut viali $gx $y 0.17 0.17
+    centred metal1 $gx $y 0.32 0.32
+    vwire metal1 $gx $top $y 0.26
+    dict lappend drops $source [list $gx 0]
+
+    # one bar a level, out to its target
+    dict for {net points} $drops {
+        set level [lsearch $levels $net]
+        set ly [expr {$top - $level * $::escape_pitch}]
+        set tx [dict get $targets $net]
+        foreach point [dict values $drops] {
+            foreach drop $point {
+                lassign $drop sx other
+                if {$other > $level && abs($sx - $tx) < 0.5} {
+                    error "the $net via stack at $tx would short a drop at $sx"
+                }
+            }
+        }
+        set xs [list $tx]
+        foreach point $points {
+            set sx [lindex $point 0]
+            lappend xs $sx
+            if {$sx != $tx && abs($sx - $tx) < 0.5} {
+                hwire metal2 $sx $tx $ly 0.37
+            }
+        }
+        hwire metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] $ly 0.32
+        via1 $tx $ly
+        via2 $tx $ly
+        dict set result $net $ly
+    }
+
+    # bottom gate bar up to the top one beside the device, away from the guard tie
+    set cx [expr {$x - $guard_side * (max(abs($gx1), abs($gx2)) + 0.55)}]
+    lassign [dict get $result gate_top] tx1 tx2 ty
+    lassign [dict get $result gate_bottom] bx1 bx2 by
+    hwire metal1 [expr {min($tx1, $cx) - 0.16}] [expr {max($tx2, $cx) + 0.16}] $ty 0.32
+    hwire metal1 [expr {min($bx1, $cx) - 0.16}] [expr {max($bx2, $cx) + 0.16}] $by 0.32
+    vwire metal1 $cx $by $ty 0.32
     return $result
 }
 
@@ -473,7 +581,8 @@ proc bar_up {bar x top} {
     }
 }
 
-# Rows of the chain, bottom to top; each row is one or more generated devices
+# Rows of the chain, bottom to top; each row is one or more generated devices, and a row that
+# a weight lacks (the gate loads of w16) has no members
 proc chain_rows {weight} {
     set rows {}
     foreach stage $::stages {
@@ -491,10 +600,26 @@ proc chain_rows {weight} {
     return $rows
 }
 
-proc row_height {type width fingers} {
+# Device rows of a chain row and their fingers
+proc row_split {members} {
+    set total 0
+    foreach member $members { incr total [lindex $member 2] }
+    set rows [expr {($total + $::max_fingers - 1) / $::max_fingers}]
+    if {$total % $rows} { error "$total fingers do not split evenly into $rows rows" }
+    return [list $rows [expr {$total / $rows}]]
+}
+
+# Height of one generated device, and the room that a narrow row needs below it for its drops
+proc row_shape {type width fingers} {
     set record [device $type $width $fingers]
     lassign [dict get $record well] x1 y1 x2 y2
-    return [expr {$y2 - $y1}]
+    set below 0.0
+    if {$width < $::escape_width} {
+        lassign [dict get $record guard] gx1 gy1 gx2 gy2
+        set lowest [expr {$gy1 - $::escape_clearance - ($::escape_levels - 1) * $::escape_pitch - 0.55}]
+        set below [expr {max(0.0, $y1 - $lowest)}]
+    }
+    return [list [expr {$y2 - $y1}] $below]
 }
 
 # Heights of every row, the largest over the five weights
@@ -504,14 +629,13 @@ proc row_plan {} {
         set i 0
         foreach row [chain_rows $weight] {
             lassign $row input output type members
-            set total 0
-            foreach member $members { incr total [lindex $member 2] }
-            set width [lindex $members 0 1]
-            set rows [expr {($total + $::max_fingers - 1) / $::max_fingers}]
-            set fingers [expr {($total + $rows - 1) / $rows}]
-            set height [expr {$rows * [row_height $type $width $fingers]}]
             if {$i >= [llength $heights]} { lappend heights 0 }
-            lset heights $i [expr {max([lindex $heights $i], $height)}]
+            if {[llength $members]} {
+                lassign [row_split $members] rows fingers
+                lassign [row_shape $type [lindex $members 0 1] $fingers] height below
+                if {$below > 0 && $rows > 1} { error "a narrow row must fit one device" }
+                lset heights $i [expr {max([lindex $heights $i], $rows * $height + $below)}]
+            }
             incr i
         }
     }
@@ -519,7 +643,8 @@ proc row_plan {} {
 }
 
 # One chain in the column centred at x; d is +1 for the swp chain and -1 for the swn chain,
-# which is its mirror image. Inputs and outputs alternate between two tracks.
+# which is its mirror image. Stage inputs and outputs alternate between two tracks, and the
+# dummy net of the missing units has its own track towards the vdda side.
 proc draw_chain {slice weight x d} {
     set suffix [expr {$d > 0 ? "_p" : "_n"}]
     set track_a [expr {$x - $d * 1.0}]
@@ -529,22 +654,21 @@ proc draw_chain {slice weight x d} {
     set sw [expr {$d > 0 ? "swp" : "swn"}]
     set first [lindex $::stages 0 0]
     set last [lindex $::stages end 1]
-    set outputs {}
-    foreach stage $::stages { lappend outputs [lindex $stage 1] }
     set tracks [dict create]
-    set track [dict create $first $track_a]
-    set row_index 0
-    set locals [dict create]
+    set track [dict create $first $track_a dummy [expr {$x + $d * 3.8}]]
+    set rails [dict create vdda $vdda_line vss $vss_line]
+    set row_index -1
     foreach row [chain_rows $weight] {
         lassign $row input output type members
+        incr row_index
+        if {![llength $members]} continue
         set in_x [dict get $track $input]
-        if {![dict exists $track $output]} {
+        if {$output ne "" && ![dict exists $track $output]} {
             dict set track $output [expr {$in_x == $track_a ? $track_b : $track_a}]
         }
-        set out_x [dict get $track $output]
 
-        # one generated device for each row of up to 16 fingers; a dummy shares the row
-        # with the stage that it copies, on the far side from the tracks
+        # one generated device for each row of up to 16 fingers; the slices of the missing
+        # units share the row with the stage that they copy, on the far side from the tracks
         set finger_nets {}
         foreach member $members {
             lassign $member name width mult drain source
@@ -553,15 +677,12 @@ proc draw_chain {slice weight x d} {
             }
             lappend finger_nets {*}[lrepeat $mult $drain]
         }
-        set total [llength $finger_nets]
-        set rows [expr {($total + $::max_fingers - 1) / $::max_fingers}]
-        set fingers [expr {$total / $rows}]
-        set parity [expr {[llength [lsearch -all $finger_nets dummy]] % 2}]
+        lassign [row_split $members] rows fingers
         if {$d < 0} { set finger_nets [lreverse $finger_nets] }
+        set parity [source_parity $finger_nets]
         set record [device $type $width $fingers]
-        lassign [dict get $record well] wx1 wy1 wx2 wy2
-        set height [expr {$wy2 - $wy1}]
-        set base [lindex $::row_bottoms $row_index]
+        lassign [row_shape $type $width $fingers] height below
+        set base [expr {[lindex $::row_bottoms $row_index] + $below}]
         set bars [list $source]
         foreach net $finger_nets {
             if {$net ni $bars} { lappend bars $net }
@@ -570,45 +691,46 @@ proc draw_chain {slice weight x d} {
         for {set r 0} {$r < $rows} {incr r} {
             set y [expr {$base + ($r + 0.5) * $height}]
             set nets [lrange $finger_nets [expr {$r * $fingers}] [expr {($r + 1) * $fingers - 1}]]
+            set nets [strip_nets $source $parity $nets]
             place $record "xslice${slice}_[lindex $members 0 0]${suffix}_$r" $x $y
-            set wiring [wire_device $record $x $y $source $parity $nets $bars $guard]
-            gate_to_track [dict get $wiring gate_top] $in_x
-            gate_to_track [dict get $wiring gate_bottom] $in_x
-            dict lappend tracks $input [lindex [dict get $wiring gate_top] 2]
-            dict lappend tracks $input [lindex [dict get $wiring gate_bottom] 2]
+
+            if {$below > 0} {
+                set targets [dict create $source [dict get $rails $source]]
+                set levels [list $source]
+                foreach net [lrange $bars 1 end] {
+                    dict set targets $net [dict get $track $net]
+                    if {$net ne $output} { lappend levels $net }
+                }
+                while {[llength $levels] < $::escape_levels - 1} { lappend levels {} }
+                lappend levels $output
+                set wiring [wire_escaped $record $x $y $nets $levels $targets $guard]
+                gate_to_track [dict get $wiring gate_top] $in_x
+                dict lappend tracks $input [lindex [dict get $wiring gate_top] 2]
+                foreach net [lrange $bars 1 end] {
+                    dict lappend tracks $net [dict get $wiring $net]
+                }
+                continue
+            }
+
+            set wiring [wire_device $record $x $y $source $nets $bars $guard]
+            foreach side {gate_top gate_bottom} {
+                gate_to_track [dict get $wiring $side] $in_x
+                dict lappend tracks $input [lindex [dict get $wiring $side] 2]
+            }
             foreach net $bars {
                 set bar [dict get $wiring $net]
-                if {$net eq $source} {
-                    switch $source {
-                        vdda { bar_to $bar $vdda_line }
-                        vss {
-                            if {$output eq $last} {
-                                bar_up $bar [expr {$x - $d * 3.5}] metal4
-                                bar_up $bar [expr {$x + $d * 3.0}] metal4
-                            } else {
-                                bar_to $bar $vss_line
-                            }
-                        }
-                        vrefp {
-                            bar_up $bar [expr {$x - $d * 3.5}] metal5
-                            bar_up $bar [expr {$x + $d * 3.0}] metal5
-                        }
-                    }
-                } elseif {$net ni $outputs} {
-                    bar_to $bar [expr {$x + $d * 3.8}]
-                    dict lappend locals $net [lindex $bar 2]
-                } else {
-                    bar_to $bar $out_x
+                if {$net ne $source} {
+                    bar_to $bar [dict get $track $net]
                     dict lappend tracks $net [lindex $bar 2]
+                } elseif {$output eq $last} {
+                    set strap [expr {$source eq "vrefp" ? "metal5" : "metal4"}]
+                    bar_up $bar [expr {$x - $d * 3.5}] $strap
+                    bar_up $bar [expr {$x + $d * 3.0}] $strap
+                } else {
+                    bar_to $bar [dict get $rails $source]
                 }
             }
         }
-        incr row_index
-    }
-
-    # drains of a dummy's n and p rows
-    dict for {net ys} $locals {
-        vwire metal3 [expr {$x + $d * 3.8}] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.4
     }
 
     # tracks: q down to the pin, sw up to its channel track, the rest from first to last tap
@@ -631,7 +753,6 @@ proc draw_chain {slice weight x d} {
         }
     }
 }
-
 
 
 # Vref+ and vss: a two-level tree from the pin at the centre to four feeds of a strap
@@ -723,14 +844,14 @@ foreach weight $slice_weights {
     incr slice
 }
 
-# Pre-driver supply lines at the column edges, down to their straps
+# Pre-driver supply lines at the column edges, from the lowest row up, tied to their straps
 set vdda_y [expr {$swn_top + 0.2 - $m4_stack + 1.5}]
 set vss_pre_y [expr {$vdda_y + 3.5}]
 set line_top [expr {[lindex $row_bottoms [expr {$swn_index - 1}]] + [lindex $row_heights [expr {$swn_index - 1}]]}]
 for {set j 0} {$j <= 2 * $slices} {incr j} {
     set x [expr {$driver_x0 + $j * $column_pitch}]
     set strap_y [expr {$j % 2 == 0 ? $vss_pre_y : $vdda_y}]
-    vwire metal3 $x [expr {$strap_y - 1.5}] $line_top 1.0
+    vwire metal3 $x [expr {min($strap_y - 1.5, $stage_y0)}] $line_top 1.0
     via3 $x $strap_y 0.8 2.4
 }
 hwire metal4 [expr {$driver_x0 - 0.5}] [expr {-$driver_x0 + 0.5}] $vdda_y 3.0
