@@ -348,5 +348,44 @@ The outer channel tracks were lighter
    swp node of slice 0 had 269 fF against 301 to 312 fF for the other unary cells. A vss track on
    each side of the channel brings the spread of the unary cells to 20 fF on swp (294 to 314 fF)
    and 17 fF on swn (263 to 280 fF), about 0.7 ps at the switch's 37 ohm (Magic's extraction
-   of the drawn core).
+   of the drawn core with the first cut's drivers). With the resized drivers the unary cells
+   span 345 to 365 fF on swp and 313 to 330 fF on swn, about 0.4 ps at the 18 ohm of a w16
+   switch (Magic's extraction, ``make core-netlist``).
 
+The resized drivers had no room for their stage-2 bars
+   The script joins the strips of each net by a metal2 bar across the device, which takes about
+   0.5 um of width a net. A stage-2 row of a lighter weight carries three nets (its rail,
+   ``stage2`` and ``dummy``) on slices of 0.7 um (nfet) and 1.3 um (pfet), so the nfet had room
+   for only one. In a device narrower than 1.5 um every strip now drops on metal2 below the
+   device to a metal1 bar at the level of its net, the rail nearest and the stage output lowest,
+   so that no drop passes a via stack up to a track. The bottom gate bar climbs to the top one
+   beside the device, because the drops cross it.
+
+The first stage reached its rails only through the wells
+   With the gate loads in rows of their own (see below), the stage rows grew taller than the
+   metal4 stack under the switches (the vss strap and its tree), and the pre-driver straps at
+   its foot landed among the stage rows. The supply lines at the column edges started at their
+   straps, so stage 1 of every chain was fed only through its well taps, and signoff's LVS
+   refused it. The lines now start at the lowest row whatever the height of the stack.
+
+Metal2 notches beside the drop vias
+   The via stack of a drop bar sat 0.095 um from the next drop of its own net, and its 0.37 um
+   pad left a 0.025 um notch against the 0.32 um bar (m2.2, 152 places in the kit's KLayout deck,
+   1,216 in Magic's rules). A metal2 strip as tall as the pad now joins them.
+
+Gate loads in rows of their own wasted height
+   The gate loads were first drawn as two rows of their own between stage 2 and stage 3. Only
+   the four binary drivers have any, so every w16 chain carried an empty band 15.6 um high. The
+   gate loads now stand in the stage-3 row in place of the units that a lighter weight lacks,
+   with their gate bars split from those of stage 3, so every weight draws 16 fingers there.
+   That saved 6.1 um. The rest of the band now lies below stage 1, because the metal4 of the
+   vss strap and its tree under the switches needs 54 um. The core is 558.8 x 317.9 um (GDS
+   bounding box), against 558.8 x 300.5 um with the first cut's drivers.
+
+Gate loads in LVS
+   netgen drops a transistor as a shorted dummy only when all four of its terminals share a net
+   (the kit's netgen setup with ``ignore shorted``, run on a four-device test netlist). A gate
+   load keeps its gate on ``dummy_p`` or ``dummy_n``, so LVS compares it like any other device,
+   and the netlists that signoff hands netgen hold all 16 groups on both sides. With the 15 pfet
+   and 15 nfet gate loads of w1 left out of the layout, ``signoff run signoff/core.toml --only
+   lvs`` fails with 166 nfet groups in the layout against 168 in the schematic.

@@ -64,13 +64,13 @@ set driver_devices {
 }
 set gate_length 0.15
 
-# Stages of the chain, input and output net, drawn bottom to top; the gate loads drive nothing
+# Stages of the chain, drawn bottom to top: input nets and output net. The gate loads stand
+# in the stage-3 row in place of the units that a lighter weight lacks.
 set stages {
-    {q       stage1}
-    {stage1  stage2}
-    {dummy   {}}
-    {stage2  gate}
-    {gate    sw}
+    {q                stage1}
+    {stage1           stage2}
+    {{stage2 dummy}   gate}
+    {gate             sw}
 }
 
 # Slices in the order of their groups
@@ -434,30 +434,39 @@ proc strip_nets {source parity finger_nets} {
     return $nets
 }
 
-# Gate pads above and below the strips joined by metal1 bars
-proc gate_bars {record x y} {
+# Gate pads above and below the strips joined by metal1 bars, one for each gate net on each
+# side; finger_gates gives the gate net of every finger. The result maps each gate net to
+# its bars.
+proc gate_bars {record x y finger_gates} {
+    set strips [dict get $record strips]
     set result [dict create]
     foreach side {top bottom} sign {1 -1} {
-        set pads [dict get $record $side]
-        set xs {}
-        foreach pad $pads { lappend xs [lindex $pad 0] }
-        set xs [lsort -real $xs]
-        set pad_y [expr {$y + [lindex $pads 0 1]}]
-        set bar_y [expr {$pad_y + $sign * 0.045}]
-        hwire metal1 [expr {$x + [lindex $xs 0] - 0.145}] [expr {$x + [lindex $xs end] + 0.145}] $bar_y 0.32
-        dict set result gate_$side [list [expr {$x + [lindex $xs 0]}] [expr {$x + [lindex $xs end]}] $bar_y]
+        set xs [dict create]
+        foreach pad [dict get $record $side] {
+            lassign $pad px py
+            set finger [lsearch -exact -real [lsort -real [concat $strips $px]] $px]
+            dict lappend xs [lindex $finger_gates [expr {$finger - 1}]] $px
+        }
+        set bar_y [expr {$y + $py + $sign * 0.045}]
+        dict for {gate pxs} $xs {
+            set pxs [lsort -real $pxs]
+            set x1 [expr {$x + [lindex $pxs 0]}]
+            set x2 [expr {$x + [lindex $pxs end]}]
+            hwire metal1 [expr {$x1 - 0.145}] [expr {$x2 + 0.145}] $bar_y 0.32
+            dict lappend result $gate [list $x1 $x2 $bar_y]
+        }
     }
     return $result
 }
 
 # Metal over one device: strip contacts of each net joined by a metal2 bar at its own level,
 # guard ring tied to the source. nets gives the net of every strip.
-proc wire_device {record x y source nets bars guard_side} {
+proc wire_device {record x y source nets bars guard_side finger_gates} {
     set width [dict get $record width]
     set levels [llength $bars]
     set pitch [expr {double($width) / $levels}]
     set bar [expr {min(0.8, $pitch - 0.18)}]
-    set result [gate_bars $record $x $y]
+    set result [dict create gates [gate_bars $record $x $y $finger_gates]]
     foreach net $bars {
         set i [lsearch $bars $net]
         set level_y [expr {$y - $width / 2.0 + ($i + 0.5) * $pitch}]
@@ -490,12 +499,14 @@ proc wire_device {record x y source nets bars guard_side} {
 # (levels lists the nets from the device down), and each bar runs on metal1 to its target,
 # a metal3 track or rail. A drop that passes a target would be shorted by its via stack, so
 # the lowest level goes to the net whose target lies among the strips.
-proc wire_escaped {record x y nets levels targets guard_side} {
+proc wire_escaped {record x y nets levels targets guard_side finger_gates} {
     set width [dict get $record width]
     set contact [expr {min(0.52, $width - 0.18)}]
     lassign [dict get $record guard] gx1 gy1 gx2 gy2
     set top [expr {$y + $gy1 - $::escape_clearance}]
-    set result [gate_bars $record $x $y]
+    set gates [gate_bars $record $x $y $finger_gates]
+    if {[dict size $gates] != 1} { error "a narrow row takes one gate net" }
+    set result [dict create gates $gates]
 
     # strip contacts and drops
     set drops [dict create]
@@ -547,19 +558,27 @@ proc wire_escaped {record x y nets levels targets guard_side} {
 
     # bottom gate bar up to the top one beside the device, away from the guard tie
     set cx [expr {$x - $guard_side * (max(abs($gx1), abs($gx2)) + 0.55)}]
-    lassign [dict get $result gate_top] tx1 tx2 ty
-    lassign [dict get $result gate_bottom] bx1 bx2 by
+    lassign [lindex [dict values $gates] 0] top_bar bottom_bar
+    lassign $top_bar tx1 tx2 ty
+    lassign $bottom_bar bx1 bx2 by
     hwire metal1 [expr {min($tx1, $cx) - 0.16}] [expr {max($tx2, $cx) + 0.16}] $ty 0.32
     hwire metal1 [expr {min($bx1, $cx) - 0.16}] [expr {max($bx2, $cx) + 0.16}] $by 0.32
     vwire metal1 $cx $by $ty 0.32
     return $result
 }
 
-# Tie a gate bar to the input track at x
-proc gate_to_track {bar x} {
+# Tie a gate bar to the input track at x. Where a row has two gate nets, the bar of one
+# may not reach past the other's on metal1, so it climbs to metal2 at its end nearer the track.
+proc gate_to_track {bar x shared} {
     lassign $bar x1 x2 y
-    hwire metal1 [expr {min($x1, $x) - 0.145}] [expr {max($x2, $x) + 0.145}] $y 0.32
-    via1 $x $y
+    if {$shared && ($x < $x1 || $x > $x2)} {
+        set end [expr {$x < $x1 ? $x1 : $x2}]
+        via1 $end $y
+        hwire metal2 $end $x $y 0.32
+    } else {
+        hwire metal1 [expr {min($x1, $x) - 0.145}] [expr {max($x2, $x) + 0.145}] $y 0.32
+        via1 $x $y
+    }
     via2 $x $y
 }
 
@@ -581,20 +600,22 @@ proc bar_up {bar x top} {
     }
 }
 
-# Rows of the chain, bottom to top; each row is one or more generated devices, and a row that
-# a weight lacks (the gate loads of w16) has no members
+# Rows of the chain, bottom to top, each of one or more generated devices; members are in
+# the order of the stage's inputs
 proc chain_rows {weight} {
     set rows {}
     foreach stage $::stages {
-        lassign $stage input output
+        lassign $stage inputs output
         foreach type {nfet pfet} {
             set members {}
-            foreach {driver name t width mult drain gate source} $::driver_devices {
-                if {$driver eq $weight && $t eq $type && $gate eq $input} {
-                    lappend members [list $name $width $mult $drain $source]
+            foreach input $inputs {
+                foreach {driver name t width mult drain gate source} $::driver_devices {
+                    if {$driver eq $weight && $t eq $type && $gate eq $input} {
+                        lappend members [list $name $width $mult $drain $source $gate]
+                    }
                 }
             }
-            lappend rows [list $input $output $type $members]
+            lappend rows [list $inputs $output $type $members]
         }
     }
     return $rows
@@ -628,14 +649,12 @@ proc row_plan {} {
     foreach weight [lsort -unique $::slice_weights] {
         set i 0
         foreach row [chain_rows $weight] {
-            lassign $row input output type members
+            lassign $row inputs output type members
+            lassign [row_split $members] rows fingers
+            lassign [row_shape $type [lindex $members 0 1] $fingers] height below
+            if {$below > 0 && $rows > 1} { error "a narrow row must fit one device" }
             if {$i >= [llength $heights]} { lappend heights 0 }
-            if {[llength $members]} {
-                lassign [row_split $members] rows fingers
-                lassign [row_shape $type [lindex $members 0 1] $fingers] height below
-                if {$below > 0 && $rows > 1} { error "a narrow row must fit one device" }
-                lset heights $i [expr {max([lindex $heights $i], $rows * $height + $below)}]
-            }
+            lset heights $i [expr {max([lindex $heights $i], $rows * $height + $below)}]
             incr i
         }
     }
@@ -657,28 +676,31 @@ proc draw_chain {slice weight x d} {
     set tracks [dict create]
     set track [dict create $first $track_a dummy [expr {$x + $d * 3.8}]]
     set rails [dict create vdda $vdda_line vss $vss_line]
-    set row_index -1
+    set row_index 0
     foreach row [chain_rows $weight] {
-        lassign $row input output type members
-        incr row_index
-        if {![llength $members]} continue
-        set in_x [dict get $track $input]
-        if {$output ne "" && ![dict exists $track $output]} {
+        lassign $row inputs output type members
+        set in_x [dict get $track [lindex $inputs 0]]
+        if {![dict exists $track $output]} {
             dict set track $output [expr {$in_x == $track_a ? $track_b : $track_a}]
         }
 
-        # one generated device for each row of up to 16 fingers; the slices of the missing
-        # units share the row with the stage that they copy, on the far side from the tracks
+        # one generated device for each row of up to 16 fingers; the slices and gate loads of
+        # the missing units share the row with the stage that they copy, away from its track
         set finger_nets {}
+        set finger_gates {}
         foreach member $members {
-            lassign $member name width mult drain source
+            lassign $member name width mult drain source gate
             if {$width != [lindex $members 0 1] || $source ne [lindex $members 0 4]} {
-                error "xslice$slice: devices on $input of one type must share W and source to share a row"
+                error "xslice$slice: devices of one type must share W and source to share a row"
             }
             lappend finger_nets {*}[lrepeat $mult $drain]
+            lappend finger_gates {*}[lrepeat $mult $gate]
         }
         lassign [row_split $members] rows fingers
-        if {$d < 0} { set finger_nets [lreverse $finger_nets] }
+        if {$d < 0} {
+            set finger_nets [lreverse $finger_nets]
+            set finger_gates [lreverse $finger_gates]
+        }
         set parity [source_parity $finger_nets]
         set record [device $type $width $fingers]
         lassign [row_shape $type $width $fingers] height below
@@ -690,8 +712,10 @@ proc draw_chain {slice weight x d} {
         set guard [expr {$source eq "vdda" ? $d : -$d}]
         for {set r 0} {$r < $rows} {incr r} {
             set y [expr {$base + ($r + 0.5) * $height}]
-            set nets [lrange $finger_nets [expr {$r * $fingers}] [expr {($r + 1) * $fingers - 1}]]
-            set nets [strip_nets $source $parity $nets]
+            set first_finger [expr {$r * $fingers}]
+            set last_finger [expr {($r + 1) * $fingers - 1}]
+            set nets [strip_nets $source $parity [lrange $finger_nets $first_finger $last_finger]]
+            set gates [lrange $finger_gates $first_finger $last_finger]
             place $record "xslice${slice}_[lindex $members 0 0]${suffix}_$r" $x $y
 
             if {$below > 0} {
@@ -703,19 +727,23 @@ proc draw_chain {slice weight x d} {
                 }
                 while {[llength $levels] < $::escape_levels - 1} { lappend levels {} }
                 lappend levels $output
-                set wiring [wire_escaped $record $x $y $nets $levels $targets $guard]
-                gate_to_track [dict get $wiring gate_top] $in_x
-                dict lappend tracks $input [lindex [dict get $wiring gate_top] 2]
+                set wiring [wire_escaped $record $x $y $nets $levels $targets $guard $gates]
+                set top_bar [lindex [dict values [dict get $wiring gates]] 0 0]
+                gate_to_track $top_bar $in_x 0
+                dict lappend tracks [lindex $inputs 0] [lindex $top_bar 2]
                 foreach net [lrange $bars 1 end] {
                     dict lappend tracks $net [dict get $wiring $net]
                 }
                 continue
             }
 
-            set wiring [wire_device $record $x $y $source $nets $bars $guard]
-            foreach side {gate_top gate_bottom} {
-                gate_to_track [dict get $wiring $side] $in_x
-                dict lappend tracks $input [lindex [dict get $wiring $side] 2]
+            set wiring [wire_device $record $x $y $source $nets $bars $guard $gates]
+            set shared [expr {[dict size [dict get $wiring gates]] > 1}]
+            dict for {gate gate_bars} [dict get $wiring gates] {
+                foreach bar $gate_bars {
+                    gate_to_track $bar [dict get $track $gate] $shared
+                    dict lappend tracks $gate [lindex $bar 2]
+                }
             }
             foreach net $bars {
                 set bar [dict get $wiring $net]
@@ -731,6 +759,7 @@ proc draw_chain {slice weight x d} {
                 }
             }
         }
+        incr row_index
     }
 
     # tracks: q down to the pin, sw up to its channel track, the rest from first to last tap
@@ -970,7 +999,7 @@ puts $table "Written by layout/core.tcl from the drawn widths and lengths, with 
 puts $table "resistance (metal5 29 mohm, metal4 47 mohm per square). Extraction gives capacitance only."
 puts $table "Each feed is a two-level tree from the pin at its root to four points of a strap over the"
 puts $table "switches (Vref+ on metal5 over the pfets, vss on metal4 over the nfets); the pin is the"
-puts $table "sense point of the Vref+ buffer. Core area $area."
+puts $table "sense point of the Vref+ buffer."
 puts $table ""
 puts $table "| Part | Vref+ (ohm) | vss (ohm) |"
 puts $table "|---|---|---|"

@@ -97,8 +97,9 @@ from the next rising edge of `clk`.
 
 ![Drawn core](doc/core_layout.png)
 
-The core is drawn by `layout/core.tcl` and signed off on its own in `signoff/core.toml`. The
-outp array (top) and the outn array below it are mirror images about the axis between them.
+The core is drawn by `layout/core.tcl` and signed off on its own in `signoff/core.toml`. It
+measures 558.8 um by 317.9 um (0.178 mm2, the bounding box of its GDS). The outp array (top) and
+the outn array below it are mirror images about the axis between them.
 Each holds 16 x 16 units in a ring of dummies, and group k of a side sits on the left half of
 row k and the right half of row 15 - k, so every unary cell has its centroid at the array's
 centre. The binary cells share the first and last rows the same way, with one inner dummy
@@ -108,10 +109,19 @@ ends to the 19 drivers, which sit in one row in the order of their slices, each 
 chain west and its swn chain east. Vref+ and vss reach the switches through two-level trees and
 straps over the switch rows; their resistance is in `layout/wiring.md`.
 
+Each chain is a column of device rows, nfet below pfet, from `q` at the bottom up to the
+switch: stage 1, the 16 stage-2 slices, stage 3 and the switch. Every weight draws the same 16
+fingers in the stage-2 and stage-3 rows. In a weight below 16 the slices of the missing units
+sit beside the real ones and drive `dummy_p` (or `dummy_n`), and the gate loads stand in the
+stage-3 row where the missing units would be, with drain, source and body on their rail. LVS
+compares the gate loads like any other transistor. Their gate is on another net, so they are not
+dropped as shorted dummies.
+
 The netlist that the top level simulates is Magic's capacitance-only extraction with every
 transistor's fingers merged into one instance with `m` (`layout/merge_fingers.py`). It holds
-830 devices (320 transistors and 510 unit resistors), where Magic's own has 3,584. The
-switch nodes are labelled in the layout and come out as `xsliceN_swp` and `xsliceN_swn`.
+846 devices (336 transistors and 510 unit resistors), where Magic's own has 5,706 (5,058
+transistors, and 648 resistors with the ring dummies). The switch nodes are labelled in the
+layout and come out as `xsliceN_swp` and `xsliceN_swn`.
 
 ## Sources
 

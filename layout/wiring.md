@@ -4,7 +4,7 @@ Written by layout/core.tcl from the drawn widths and lengths, with the kit's typ
 resistance (metal5 29 mohm, metal4 47 mohm per square). Extraction gives capacitance only.
 Each feed is a two-level tree from the pin at its root to four points of a strap over the
 switches (Vref+ on metal5 over the pfets, vss on metal4 over the nfets); the pin is the
-sense point of the Vref+ buffer. Core area 558.8 um x 323.6 um.
+sense point of the Vref+ buffer.
 
 | Part | Vref+ (ohm) | vss (ohm) |
 |---|---|---|
