@@ -141,13 +141,34 @@ print cells_power_mw
 * Edge times of every cell: the switch pair crossing, from the clock edge that starts it.
 * rise_up is a rising edge on the rising clock edge, rise_down one on the falling clock edge.
 * An edge that is not found leaves its sentinel, and the figures are then withheld.
+* The pairs are named in full, because the switch nodes of the extracted core are found only
+* by the schematic's names as they stand in the deck.
+let pair0 = v(xcore.xslice0.swp) - v(xcore.xslice0.swn)
+let pair1 = v(xcore.xslice1.swp) - v(xcore.xslice1.swn)
+let pair2 = v(xcore.xslice2.swp) - v(xcore.xslice2.swn)
+let pair3 = v(xcore.xslice3.swp) - v(xcore.xslice3.swn)
+let pair4 = v(xcore.xslice4.swp) - v(xcore.xslice4.swn)
+let pair5 = v(xcore.xslice5.swp) - v(xcore.xslice5.swn)
+let pair6 = v(xcore.xslice6.swp) - v(xcore.xslice6.swn)
+let pair7 = v(xcore.xslice7.swp) - v(xcore.xslice7.swn)
+let pair8 = v(xcore.xslice8.swp) - v(xcore.xslice8.swn)
+let pair9 = v(xcore.xslice9.swp) - v(xcore.xslice9.swn)
+let pair10 = v(xcore.xslice10.swp) - v(xcore.xslice10.swn)
+let pair11 = v(xcore.xslice11.swp) - v(xcore.xslice11.swn)
+let pair12 = v(xcore.xslice12.swp) - v(xcore.xslice12.swn)
+let pair13 = v(xcore.xslice13.swp) - v(xcore.xslice13.swn)
+let pair14 = v(xcore.xslice14.swp) - v(xcore.xslice14.swn)
+let pair15 = v(xcore.xslice15.swp) - v(xcore.xslice15.swn)
+let pair16 = v(xcore.xslice16.swp) - v(xcore.xslice16.swn)
+let pair17 = v(xcore.xslice17.swp) - v(xcore.xslice17.swn)
+let pair18 = v(xcore.xslice18.swp) - v(xcore.xslice18.swn)
 let rise_up = vector(19)
 let fall_up = vector(19)
 let rise_down = vector(19)
 let fall_down = vector(19)
 let hold = vector(19)
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-  let sw = v(xcore.xslice{$k}.swp) - v(xcore.xslice{$k}.swn)
+  let sw = pair{$k}
   let edge = 0
   meas tran edge when sw=0 rise=1 td=$&rise_up_at
   let rise_up[$k] = edge - rise_up_at
