@@ -103,14 +103,14 @@ warmup: build
 	done
 
 # each block's shortest bench, and the whole circuit, once at the crossed corners (not in CI)
-CROSSED_BENCHES := vref_loop vref_startup noise static cell_glitch top_baseband top_mixing
+CROSSED_BENCHES := vref_loop vref_startup noise static driver cell_glitch cell_edges top_baseband top_mixing
 CROSSED_CORNERS := ss_cold_low,ff_hot_low,ff_cold
 
 build/crossed/himix.toml: signoff/himix.toml bench/crossed_corners.toml scripts/crossed_config.tcl
 	tclsh scripts/crossed_config.tcl signoff/himix.toml bench/crossed_corners.toml $@
 
 crossed: build build/crossed/himix.toml
-	signoff sim build/crossed/himix.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	signoff sim build/crossed/himix.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 \
 	    --out build/signoff/crossed -j $(JOBS)
 	cat build/signoff/crossed/spec/values.csv
 

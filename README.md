@@ -47,8 +47,14 @@ Figures from the signoff run of make test on a clean clone of the first cut, sim
 <!-- end of results -->
 
 Rows marked not measured belong to parts that are not built yet (the model, the decoder's bench
-and its flow), and stand with every other open item on the pending list. The last two rows are
-the project's own.
+and its flow), and stand with every other open item on the pending list. The rows after the
+decoder's are the project's own.
+
+The SFDR and SNDR rows come from a transient, in which ngspice's devices make no noise. The
+bench `noise` estimates the output noise at the pins by `.noise`, with the Vref+ buffer, the
+core at code 0 and the transformer with its load: about 1 nV/rtHz in the mixing band, 89 to
+91 dB below a full-scale tone over either band (row `noise_snr`), so noise would cost the SNDR
+rows well under 0.1 dB. Clock jitter is not simulated.
 
 ## Building and testing
 
@@ -58,9 +64,15 @@ ngspice, xschem, Yosys and the SKY130 PDK under `$PDK_ROOT`. Only a run that end
 pending list (`signoff/pending`), which `make test` prints.
 
 ```
-make          # netlists, decoder synthesis and code records, then both modes at tt
-make test     # measurement tests, signoff run on every configuration, pending list
+make              # netlists, drawn core, decoder synthesis and code records, then both modes at tt
+make test         # measurement tests, signoff run on every configuration, pending list
+make convergence  # CI solver settings against reltol 1e-4 with a 5 ps step cap, both modes at tt
+make warmup       # the start of the top-level runs against a 1 us warm-up, at tt and ff_hot
+make crossed      # each block's shortest bench and the whole circuit at the crossed corners
 ```
+
+The last three take longer than CI allows and are run by hand; their results are in the design
+notes.
 
 `make core-netlist` draws the core with Magic, extracts it and merges the transistors' fingers
 (it is part of `make`), and `make layout-png` redraws `doc/core_layout.png` from the GDS.
@@ -81,13 +93,12 @@ packages of `requirements.txt` and any missing Debian package, then calls `make 
 | `vdda`, `vddd`, `vss` | supply | analog and digital supplies, 1.62 to 1.98 V, and ground |
 
 `code` and `rst_n` are sampled by the decoder on `clk_dig`, an internal copy of the clock that
-rises 0.27 to 0.43 ns after `clk_in` and within 19 to 37 ps of the cells' `clk` (bench
-`cell_glitch` at ss_cold, tt and ff_hot, schematic). With the setup and hold of
-`sky130_fd_sc_hd__dfxtp_1` as the kit's Liberty gives them (read, not simulated here), both inputs
-must be stable from 0.3 ns before to 0.6 ns after the rising edge of `clk_in`. Launching them on the falling edge of
-`clk_in`, as the testbenches do, leaves more than 0.6 ns either side. The decoder's outputs change
-after latch A has closed, and the row `clk_dig_phase` holds `clk_dig` within -50 to 100 ps of
-`clk`.
+rises 0.41 to 0.65 ns after `clk_in` over the locked and crossed corners (bench `cell_edges`,
+schematic cells). With the setup and hold of `sky130_fd_sc_hd__dfxtp_1` as the kit's Liberty gives
+them (read, not simulated here), both inputs must be stable from 0.16 ns before to 0.82 ns after
+the rising edge of `clk_in`. Launching them on the falling edge of `clk_in`, as the testbenches do,
+leaves more than 0.4 ns either side. `clk_dig` rises 56 to 106 ps after the cells' `clk`, so the
+decoder's outputs change at least 100 ps after latch A has closed (row `latch_hold`).
 
 The output lands two clock periods after the sample is taken: one period in the decoder's input
 register and one in its output register, after which latch A takes it and the selector shows it
@@ -128,7 +139,7 @@ layout and come out as `xsliceN_swp` and `xsliceN_swn`.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `clock_buffer`, `cell`, `switch_driver_w16` to `_w1`, `ota`, `vref_buffer` |
-| `spice/` | `core` (switch drivers and resistor networks) and the top level `himix`, with estimated wire loads |
+| `spice/` | `cells` (clock buffer, clock trees and the 19 cells), `core` (switch drivers and resistor networks) and the top level `himix`, with estimated wire loads outside the core |
 | `layout/` | the drawn core: Magic script, extraction, merge of fingers, picture, and the Vref+ and vss wiring table |
 | `rtl/` | the decoder in SystemVerilog, synthesised to `sky130_fd_sc_hd` by `scripts/synth_decoder.tcl` |
 | `bench/` | ngspice testbenches and the shared output transformer |
