@@ -49,10 +49,13 @@ the case stands on the pending list.
      - high
      - A 5 ps delay on cells 8 to 14 leaves a tone at fs (bin 64) of -48 dBc in mixing mode, and more
        at ss_cold.
-     - Cells j and 14 - j at equal depth of the clock tree. In the schematic every cell hangs on one
-       clock net, and the tree is drawn with the core.
-     - ``top_mixing`` prints ``bin64_dbc`` at every corner. The planted fault that delays cells 8 to
-       14 comes with the core layout (open).
+     - Cells j and 14 - j at equal depth of the clock tree: the level ``cells`` holds the clock
+       buffer, four clock trees with wire estimates and the 19 cells, every slot 300 um of wire from
+       the root. The model (open) takes 19 per-cell edge times from ``cell_edges``.
+     - ``top_mixing`` prints ``bin64_dbc`` at every corner. ``cell_edges`` holds the span of the
+       cells' edge times (row ``edge_span``) and the unary cells' random sigma (row
+       ``unary_sigma``). The planted fault ``cell_delay`` takes the clocks of cells 8 to 14 from a
+       later tap and must fail ``edge_span``, which is shorter to run than ``sfdr_mixing`` (R10).
    * - R5
      - medium
      - A latch that opens on the edge that deselects it races the selector, so ``q`` glitches when
@@ -159,9 +162,12 @@ the case stands on the pending list.
      - high
      - ``clk_latch`` lagged ``clk`` by 111 ps at ff_hot, and at ff, -40 C, 1.98 V the decoder's output
        changed 54 ps after latch A closed. The row ``clk_dig_phase`` bounded only a proxy.
-     - The clock paths were re-tapped for a hold margin, and a row of the project's own holds the
-       margin itself.
-     - The cell bench at every locked corner and once at ff, -40 C, 1.98 V (``make crossed``).
+     - ``clk_dig`` is taken from the clock buffer's ``t2`` through three inverters, so it follows
+       ``clk`` by 56 to 106 ps, and the row ``latch_hold`` holds the margin itself (the decoder
+       output's change at the cell minus latch A closing, at least 100 ps) in place of
+       ``clk_dig_phase``.
+     - ``cell_edges`` at every locked corner (row ``latch_hold``, 155 ps at ff_hot on the schematic
+       cells) and once at ff, -40 C, 1.98 V in ``make crossed`` (136 ps).
    * - D3
      - medium
      - The warm-up current came from a load fraction measured at tt, which left the crossed corners
