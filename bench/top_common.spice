@@ -42,7 +42,7 @@ xload outp outn transformer
 * (load_fraction, the record's mean network current over Vref / (4 Rcm)) and a short pre-run of
 * the record at this corner.
 .param iwarm=0 iwarm_run=0
-.param solver_reltol=2e-3 max_step=10p warmup_periods=16 prerun=1
+.param solver_reltol=2e-3 max_step=10p warmup_periods=24 prerun=1
 .csparam load_fraction={load_fraction}
 .csparam supply={vdd}
 .csparam solver_reltol={solver_reltol}
@@ -117,73 +117,83 @@ echo "warm-up: rcm $&rcm ohm, network $&network A, target $&target A, first gues
 
 * Pre-run. Over a window, the load less the operating point's is gm (gate_start - gate_mean)
 * less the decap's current, and gm is load_slope / gate_slope; we keep it in amperes of warm-up
-* current. The network's load follows Vref+, which the first guess leaves some millivolts off in
-* the pre-run, so the load is referred back to Vref+ at the start (the bleed's fifth of it is left
+* current. The network's load follows Vref+, which the levels leave some millivolts off in the
+* pre-run, so the load is referred back to Vref+ at the start (the bleed's fifth of it is left
 * out). The early window holds three periods of midscale from the first clock edge. The record
-* window is one cycle of the tone from 11.25 ns, two cycles of its 2 f0 load ripple. The decap is
-* taken at its nominal 2.09 nF; its 11 % spread moves a level by less than 0.03 mA a millivolt of
-* drift.
+* window is one cycle of the 2 f0 load ripple from 11.25 ns. The decap's mean current over a
+* window is C (V(end) - V(start)) / T, with each V the mean over one clock period about that time,
+* which takes out the switching ripple; the two ends of the record window also sit at one phase of
+* the 2 f0 ripple. The decap is taken at its nominal 2.09 nF, 11 % off at
+* the cap corners, so a second pre-run with both levels set takes out what the first one leaves.
+* The pre-runs need only mean values and take a 20 ps step cap.
 set warm_run = "$warm"
+let window = 32 / tone * period
+let till = 11.25n + window
+let last_from = till - 1.25n
+let last_to = till + 1.25n
+set till = "$&till"
+set last_from = "$&last_from"
+set last_to = "$&last_to"
+set window = "$&window"
 if prerun > 0
-  alterparam iwarm = $warm
-  alterparam iwarm_run = $warm
-  reset
-  option reltol = $&solver_reltol
-  let window = 64 / tone * period
-  let middle = 11.25n + window / 2
-  let till = 11.25n + window
-  set middle = "$&middle"
-  set till = "$&till"
-  tran 50p $till 0 $&max_step
-  meas tran gate_start find v(xdut.xvref.gate) at=0
-  meas tran vref_start find v(xdut.vrefp) at=0
+  foreach pass 1 2
+    alterparam iwarm = $warm
+    alterparam iwarm_run = $warm_run
+    reset
+    option reltol = $&solver_reltol
+    tran 50p $last_to 0 20p
+    meas tran gate_start find v(xdut.xvref.gate) at=0
+    meas tran vref_start find v(xdut.vrefp) at=0
 
-  meas tran gate_early avg v(xdut.xvref.gate) from=1.25n to=8.75n
-  meas tran vref_early_first avg v(xdut.vrefp) from=1.25n to=3.75n
-  meas tran vref_early_last avg v(xdut.vrefp) from=6.25n to=8.75n
-  let decap_early = 2.09n * (vref_early_last - vref_early_first) / 5n
-  let shift_early = (gate_early - gate_start) / $gate_slope + decap_early / $load_slope
-  let shift_early = shift_early + $network * ((vref_early_first + vref_early_last) / 2 - vref_start) / (vref_start * $load_slope)
+    meas tran gate_early avg v(xdut.xvref.gate) from=1.25n to=8.75n
+    meas tran vref_early avg v(xdut.vrefp) from=1.25n to=8.75n
+    meas tran vref_early_first avg v(xdut.vrefp) from=0 to=2.5n
+    meas tran vref_early_last avg v(xdut.vrefp) from=7.5n to=10n
+    let decap_early = 2.09n * (vref_early_last - vref_early_first) / 7.5n
+    let shift_early = (gate_early - gate_start) / $gate_slope + decap_early / $load_slope
+    let shift_early = shift_early + $network * (vref_early - vref_start) / (vref_start * $load_slope)
 
-  meas tran gate_record avg v(xdut.xvref.gate) from=11.25n to=$till
-  meas tran vref_record_first avg v(xdut.vrefp) from=11.25n to=$middle
-  meas tran vref_record_last avg v(xdut.vrefp) from=$middle to=$till
-  let decap_record = 2.09n * (vref_record_last - vref_record_first) / ($till - $middle)
-  let shift_record = (gate_record - gate_start) / $gate_slope + decap_record / $load_slope
-  let shift_record = shift_record + $network * ((vref_record_first + vref_record_last) / 2 - vref_start) / (vref_start * $load_slope)
+    meas tran gate_record avg v(xdut.xvref.gate) from=11.25n to=$till
+    meas tran vref_record avg v(xdut.vrefp) from=11.25n to=$till
+    meas tran vref_record_first avg v(xdut.vrefp) from=10n to=12.5n
+    meas tran vref_record_last avg v(xdut.vrefp) from=$last_from to=$last_to
+    let decap_record = 2.09n * (vref_record_last - vref_record_first) / $window
+    let shift_record = (gate_record - gate_start) / $gate_slope + decap_record / $load_slope
+    let shift_record = shift_record + $network * (vref_record - vref_start) / (vref_start * $load_slope)
+    set shift_early = "$&shift_early"
+    set start_warm = "$warm"
 
-  let warm = ($warm) + shift_record
-  set shift_early = "$&shift_early"
-
-  * The gate's slope is taken over 1 mA at the first operating point, and the pass device's gm
-  * follows its current, so after a large correction secant steps on operating points bring the
-  * gate to its target. A small correction is kept, because its error is small and a secant over
-  * a small step reads the operating point's own noise.
-  let target = gate_start + shift_record * $gate_slope
-  set target = "$&target"
-  set previous_warm = "$warm"
-  set previous_gate = "$&gate_start"
-  set warm = "$&warm"
-  echo "pre-run: first correction to $warm A"
-  foreach step 1 2
-    let change = abs(($warm) - ($previous_warm))
-    if change > 0.1m
-      alterparam iwarm = $warm
-      reset
-      option reltol = $&solver_reltol
-      tran 1p 1p
-      let gate = v(xdut.xvref.gate)[0]
-      let slope = (gate - ($previous_gate)) / (($warm) - ($previous_warm))
-      let next = ($warm) + (($target) - gate) / slope
-      set previous_warm = "$warm"
-      set previous_gate = "$&gate"
-      set warm = "$&next"
-      echo "pre-run: secant step to $warm A"
+    * The gate's slope is taken over 1 mA at the first operating point, and the pass device's gm
+    * follows its current, so after a large correction secant steps on operating points bring the
+    * gate to its target. A small correction is kept, because its error is small and a secant over
+    * a small step reads the operating point's own noise.
+    let target = gate_start + shift_record * $gate_slope
+    let warm = ($warm) + shift_record
+    set target = "$&target"
+    set previous_warm = "$start_warm"
+    set previous_gate = "$&gate_start"
+    set warm = "$&warm"
+    foreach step 1 2
+      let change = abs(($warm) - ($previous_warm))
+      if change > 0.1m
+        alterparam iwarm = $warm
+        reset
+        option reltol = $&solver_reltol
+        tran 1p 1p
+        let gate = v(xdut.xvref.gate)[0]
+        let slope = (gate - ($previous_gate)) / (($warm) - ($previous_warm))
+        let next = ($warm) + (($target) - gate) / slope
+        set previous_warm = "$warm"
+        set previous_gate = "$&gate"
+        set warm = "$&next"
+      end
     end
+
+    * the level once the cells switch moves with the operating point's, less the early window's shift
+    let warm_run = ($warm_run) + ($warm) - ($start_warm) - ($shift_early)
+    set warm_run = "$&warm_run"
+    echo "pre-run $pass: warm-up $warm A at the operating point, $warm_run A once the cells switch"
   end
-  let warm_run = $warm - ($shift_early)
-  set warm_run = "$&warm_run"
-  echo "pre-run: warm-up $warm A at the operating point, $warm_run A once the cells switch"
 end
 
 alterparam iwarm = $warm
