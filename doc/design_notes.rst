@@ -566,3 +566,110 @@ Gate loads in LVS
    and the netlists that signoff hands netgen hold all 16 groups on both sides. With the 15 pfet
    and 15 nfet gate loads of w1 left out of the layout, ``signoff run signoff/core.toml --only
    lvs`` fails with 166 nfet groups in the layout against 168 in the schematic.
+
+Switch nodes far heavier than their cells
+   On the first drawn core the cells' edges spread by 142 ps at tt (``edge_span``, ``cell_edges``
+   on the extracted core): cells 0 to 14 crossed at 843 to 849 ps after the clk_in edge, w8 at
+   859, w4 at 879, w2 at 916 and w1 at 984 ps. ``top_mixing`` took 80.7 mW at tt, with about
+   8.6 mA of Vref+ current charging switch nodes against 4.4 mA on the schematic core. The 38
+   switch node wires ran side by side in one channel below the arrays, so each unary node
+   carried 300 to 365 fF, 140 to 210 fF of it to other switch nodes, and the binary nodes 200 to
+   290 fF, while their switches are sized for 8 to 1 units. The ``q`` and ``q_b`` inputs carried
+   4.6 to 6.4 fF.
+
+   The arrays now stand side by side, mirrored about the axis, with the binary row next to the
+   drivers and each binary driver under its own units, so a binary node is its strap and a short
+   drop. A unary node climbs on a spine through its array to its own track above it and comes
+   back down on a leg. Tracks and legs alternate between metal3 and metal4, spines cross tracks
+   on metal5, and no two switch node wires of one layer run side by side within Magic's 8 um
+   halo. The track ends are placed from a capacitance estimate so that the unary nodes come out
+   equal. Wires that carry the units' current are 0.8 to 2.5 um wide for their resistance, and
+   w8 and w4 get a metal1 matching wire. The channel under the arrays is gone. Magic's
+   extraction (``make core-netlist``), both sides alike:
+
+   ==========================================  ==============  ===============
+   Figure                                      First drawn     Now
+   ==========================================  ==============  ===============
+   unary switch node, fF                       300 to 365      202.1 to 205.7
+   unary node to all other switch nodes, fF    140 to 210      14 to 18
+   unary node to one other node, worst, %      11.5 to 16.0    1.13 to 1.26
+   w8, w4, w2, w1 switch node, fF              200 to 290      99.8, 50.3,
+                                                               24.5, 13.8 to 14.0
+   the same over weight / 16 of a unary node   1.7, 3.4,       0.98, 0.99,
+                                               5.0, 9.3        0.96, 1.08 to 1.10
+   all 38 switch nodes, pF                     11.9            6.5
+   ``q`` and ``q_b``, fF                       4.6 to 6.4      10.20 to 10.27
+   ==========================================  ==============  ===============
+
+   The ``q`` inputs now cross the same metal4 in every chain, but more of it, because the vss
+   feed has a third level under the stage rows to reach eight feeds along the wider row. The
+   edges on the extracted core (``cell_edges``, ``build/signoff/layout4/edges``):
+
+   ====================================  ==============  ==============  ==============
+   Figure                                tt              ss_cold         ff_hot
+   ====================================  ==============  ==============  ==============
+   cells 0 to 14, ps                     845.3 to 846.1  1144.4 to       692.4 to 693.0
+                                                         1146.5
+   w8, w4, w2, w1, ps                    847.8, 855.5,   1148.6, 1159.8, 694.4, 700.3,
+                                         869.3, 901.7    1180.0, 1228.1  710.8, 735.3
+   ``edge_span``, ps                     56.8            84.4            43.5
+   ====================================  ==============  ==============  ==============
+
+   ``static`` at tt on the extracted core reads an INL of 0.025 LSB, a DNL of 0.0012 LSB and an
+   output resistance span of 0.103 % (``build/signoff/layout4/static``). The unary cells now
+   switch within 1 ps of each other; the binary cells still lag (next entry).
+
+The binary drivers' own nets do not scale
+   With their switch nodes at their weight's share, the binary cells still lag the unary ones
+   by 2 to 56 ps at tt. The stage-2 output and the switch gate of every chain run on tracks
+   that span the device rows, with bars across the rows. A unary driver shares that wiring
+   among 16 slices, a binary one among fewer, so in w1 one stage-2 slice drives five times its
+   share (extraction of the drawn core, the ``swp`` chains):
+
+   ======  =================  ===============  ===================
+   Weight  stage 2 out, fF    switch gate, fF  ideal (weight / 16)
+   ======  =================  ===============  ===================
+   w16     37.5               78.0
+   w8      20.8               41.7             18.8, 39.0
+   w4      15.0               24.7             9.4, 19.5
+   w2      12.2               16.7             4.7, 9.8
+   w1      10.6               14.4             2.3, 4.9
+   ======  =================  ===============  ===================
+
+   Scaling the capacitors of those two nets to the weight's share in a copy of the extracted
+   netlist brought the span at tt from 62.1 to 5.3 ps, the stage-2 net alone to 16.4 ps and the
+   gate alone to 41.6 ps (``cell_edges`` at tt on an earlier state of this layout, whose binary
+   stage nets were about 1 fF heavier, ``build/signoff/layout4/tt_scaled``, ``alt_s2`` and
+   ``alt_gate``, extracted core with edited capacitors). Slots in the vss strap
+   over the binary drivers' stage tracks and in the Vref+ strap over the switch tracks of w2 and
+   w1 took off about 1 fF a net. Meeting the 2 ps row needs the binary drivers drawn with their
+   own short path from slice to switch, matched a unit at a time like the switch nodes, or
+   stronger stage-2 slices in the binary drivers' schematic; ``edge_span`` stays on the pending
+   list until then.
+
+The first spine shorted the switch gate
+   The spine started 0.5 um below the top of the last pfet row, where the gate track of the
+   switch ends, and the extraction merged the two nets (a unary node read 270 fF, 19 fF of it to
+   ``vdda`` through the gate's stage 3). The switch node now turns to the centre of its column
+   1 um above the top row.
+
+Neighbouring unary nodes couple by 1.1 to 1.3 %
+   The target is 1 % of a node's own capacitance for any other node. The extraction gives
+   1.13 to 1.26 % for each unary node to its neighbour in group order and at most 0.59 % to any
+   other unary node. Routing only cells 0 and 1 gave 0.80 fF with the spines alone, 1.44 fF with
+   their tracks and 2.29 fF with their legs. About 0.4 fF of each half comes from the heads of one
+   unit row facing those of the next, which the tree's metal2 between the rows does not screen,
+   and 0.6 fF from the neighbouring tracks. A metal1 vss line between the rows took the heads'
+   share from 0.40 to 0.21 fF but added 10 fF to every node, and a row pitch of 6 um took it to
+   0.33 fF; neither is kept. Necking the metal4 tracks where the metal5 spines cross them
+   brought the pairs whose spine crosses such a track from 3.2 to 2.9 fF.
+
+Switch node wiring resistance
+   The extraction holds no resistance, so ``layout/wiring.md`` computes the series resistance
+   from each switch to its units' tops from the drawn sizes. The unary cells read 6.35 to
+   11.0 ohm (0.80 to 1.38 % of a cell), w8 10.6, w4 5.4, w2 6.9 and w1 4.7 ohm. Taken as
+   weight errors, these give an INL of about 0.17 LSB and a DNL of about 0.15 LSB (a
+   calculation from that table, not a simulation), mostly from where each spine and leg lands
+   on its strap. Equal unary
+   resistance (a narrow metal2 ballast at each driver) together with a series wire for the binary
+   cells in proportion to their weight would remove it; neither is drawn yet.

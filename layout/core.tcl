@@ -79,19 +79,47 @@ set slice_weights {w16 w16 w16 w16 w16 w16 w16 w16 w16 w16 w16 w16 w16 w16 w16 w
 # Floorplan (um)
 set head_length 2.16
 set unit_gap 1.0
-set row_pitch 4.0
-set axis_gap 2.0
+set row_pitch 5.0
 set column_pitch 11.0
 set max_fingers 16
 set escape_width 1.5
 set escape_levels 3
 set escape_pitch 0.5
 set escape_clearance 0.3
-set riser_pitch 1.6
-set track_pitch 2.0
-set track_width 1.5
 set vrefp_strap 23.0
 set vss_strap 26.0
+set ring_gap 7.0
+set channel_gap 3.0
+
+# Switch node wiring. The bottoms' tree runs above each unit row and the tops' strap below it,
+# so that the tree of the next row down lies between two straps. Where the units' current
+# flows, widths are set for resistance (the extraction holds none); stubs are minimum width.
+set tree_levels {0.7 1.3 1.9}
+set strap_offset 1.0
+set strap_width 1.2
+set spine_width 2.0
+set channel_spine_width 1.6
+set track_pitch 5.6
+set track_layers {metal3 metal4}
+set track_widths {1.0 2.5}
+set leg_layers {metal3 metal4}
+set leg_widths {0.8 2.2}
+set switch_track {w16 0.8 w8 0.6 w4 0.4 w2 0.3 w1 0.3}
+set drop_width {w8 1.0 w4 0.6 w2 0.3 w1 0.3}
+
+# A metal4 track narrows where a metal5 spine crosses it, so that the crossing costs about
+# what it costs over a metal3 track. A spine narrows the same way where it crosses the
+# matching wire and the strap of w8.
+set neck_width 0.7
+set neck_length 3.0
+
+# Matching wire of the binary nodes on metal1, length in um, trimmed against Magic's
+# extraction so that each node is its weight over 16 of a unary node
+set padding {w8 168.0 w4 33.0 w2 0.0 w1 0.0}
+set padding_width 3.8
+
+# Estimated capacitance of a leg where it crosses the output tree of a unit row, aF
+set tree_crossing 125.0
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out_dir [pwd]
@@ -243,165 +271,160 @@ proc unit {x y dummy} {
     }
 }
 
-# Net of the unit in row k, column c of a 16 x 16 array: group k on the left half of row k
-# and on the right half of row 15 - k, so every group has its centroid at the centre.
-proc unit_net {k c} {
-    set group [expr {$c < 8 ? $k : 15 - $k}]
-    if {$group < 15} { return $group }
-    set binary [expr {$c < 8 ? $c : 15 - $c}]
-    return [lindex {17 15 15 15 15 16 16 18} $binary]
+
+# Net of the unit in row r, column c of a 16 x 16 array, rows counted down from the top and
+# columns out from the axis. Group r takes the inner half of row r and the outer half of row
+# 14 - r, so every unary group has its centroid at the centre of rows 0 to 14. Row 15 faces
+# the drivers and holds the binary cells, each above its own driver, and one dummy (-1).
+proc unit_net {r c} {
+    if {$r < 15} { return [expr {$c < 8 ? $r : 14 - $r}] }
+    return [lindex {15 15 15 15 15 15 15 15 16 16 16 16 17 17 18 -1} $c]
 }
 
-# The w1 unit's partner on the other side of the centre is the array's one inner dummy
-proc inner_dummy {k c} { return [expr {[unit_net $k $c] == 18 && $c >= 8}] }
+# Each side is drawn in u, the distance from the axis between the arrays: x = s u, with s = -1
+# for outp (west) and +1 for outn (east).
+proc urect {layer s u1 y1 u2 y2} { rect $layer [expr {$s * $u1}] $y1 [expr {$s * $u2}] $y2 }
+proc uhwire {layer s u1 u2 y w} { hwire $layer [expr {$s * $u1}] [expr {$s * $u2}] $y $w }
+proc uvwire {layer s u y1 y2 w} { vwire $layer [expr {$s * $u}] $y1 $y2 $w }
 
-proc column_x {c} { return [expr {$::array_x0 + $c * $::unit_pitch}] }
-proc gap_x {c} { return [expr {[column_x [expr {$c + 1}]] - $::unit_gap / 2.0}] }
-proc top_x {c} {
-    if {$c % 2 == 0} { return [expr {[column_x $c] + $::head_length / 2.0}] }
-    return [expr {[column_x $c] + $::unit_length - $::head_length / 2.0}]
+proc column_u {c} { return [expr {$::array_u0 + $c * $::unit_pitch}] }
+proc gap_u {c} { return [expr {[column_u [expr {$c + 1}]] - $::unit_gap / 2.0}] }
+
+# Even columns have their top at the inner end, odd columns at the outer end, so bottoms
+# pair up across the even gaps and tops across the odd ones.
+proc top_u {c} {
+    if {$c % 2 == 0} { return [expr {[column_u $c] + $::head_length / 2.0}] }
+    return [expr {[column_u $c] + $::unit_length - $::head_length / 2.0}]
 }
 
-# Rows run away from the axis between the arrays; v is measured the same way
-proc row_y {side k} { return [expr {$::axis_y + $side * ($::axis_gap + ($k + 1) * $::row_pitch)}] }
-proc vy {side k v} { return [expr {[row_y $side $k] + $side * $v}] }
+proc row_y {r} { return [expr {$::ring_y + (16 - $r) * $::row_pitch}] }
+proc strap_y {r} { return [expr {[row_y $r] - $::strap_offset}] }
 
-set risers {}
+# Left end of the unit in column c on side s
+proc unit_left {s c} {
+    if {$s > 0} { return [column_u $c] }
+    return [expr {-[column_u $c] - $::unit_length}]
+}
 
-proc draw_array {side name} {
-    set sw [expr {$side > 0 ? "swp" : "swn"}]
+proc draw_array {s name} {
+    set l0 [lindex $::tree_levels 0]
+    set l1 [lindex $::tree_levels 1]
+    set l2 [lindex $::tree_levels 2]
 
-    # units and the dummy ring
-    for {set k -1} {$k <= 16} {incr k} {
+    # units and the dummy ring; the one inner dummy is tied down to the ring row below it
+    for {set r -1} {$r <= 16} {incr r} {
         for {set c -1} {$c <= 16} {incr c} {
-            set dummy [expr {$k < 0 || $k > 15 || $c < 0 || $c > 15}]
-            if {!$dummy && [inner_dummy $k $c]} { set dummy 1 }
-            if {$dummy && $k >= 0 && $k <= 15 && $c >= 0 && $c <= 15} {
-                # dummy inside the array, tied to the dummy row next to it
-                set x [expr {[column_x $c] + $::unit_length / 2.0}]
-                vwire metal1 $x [vy $side $k 0] [vy $side -1 0] 0.3
+            set ring [expr {$r < 0 || $r > 15 || $c < 0 || $c > 15}]
+            set dummy [expr {$ring || [unit_net $r $c] < 0}]
+            if {$dummy && !$ring} {
+                uvwire metal1 $s [expr {[column_u $c] + $::unit_length / 2.0}] [row_y $r] [row_y 16] 0.3
             }
-            unit [column_x $c] [row_y $side $k] $dummy
+            unit [unit_left $s $c] [row_y $r] $dummy
         }
     }
 
-    # dummy ring: rows joined along their length, columns by the spines, tapped to vss
-    foreach k {-1 16} {
-        hwire metal1 [expr {[column_x -1] + 0.055}] [expr {[column_x 17] - $::unit_gap - 0.055}] \
-            [row_y $side $k] 0.46
+    # ring rows joined along their length, ring columns by a spine at their outer edges
+    set inner [expr {[column_u -1] + 0.3}]
+    set outer [expr {[column_u 16] + $::unit_length - 0.3}]
+    foreach r {-1 16} {
+        uhwire metal1 $s [expr {[column_u -1] + 0.055}] [expr {[column_u 16] + $::unit_length - 0.055}] \
+            [row_y $r] 0.46
     }
-    foreach x [list [expr {[column_x -1] + 0.3}] [expr {[column_x 17] - $::unit_gap - 0.3}]] {
-        vwire metal1 $x [vy $side -1 -0.23] [vy $side 16 0.23] 0.5
-        via1 $x [vy $side -1 0]
+    foreach u [list $inner $outer] {
+        uvwire metal1 $s $u [expr {[row_y 16] - 0.23}] [expr {[row_y -1] + 0.23}] 0.5
     }
-    hwire metal2 $::west_vss [expr {[column_x -1] + 0.3}] [vy $side -1 0] 0.5
-    hwire metal2 [expr {[column_x 17] - $::unit_gap - 0.3}] $::east_vss [vy $side -1 0] 0.5
-    via2 $::west_vss [vy $side -1 0]
-    via2 $::east_vss [vy $side -1 0]
 
-    for {set k 0} {$k <= 15} {incr k} {
+    for {set r 0} {$r <= 15} {incr r} {
+        set y [row_y $r]
+
         # bottoms: pairs joined across the even gaps, the first level of the output tree
         for {set c 0} {$c < 16} {incr c 2} {
-            set g [gap_x $c]
-            set left [expr {[column_x $c] + $::unit_length - 0.055}]
-            set right [expr {[column_x [expr {$c + 1}]] + 0.055}]
-            if {[inner_dummy $k $c]} { set left [expr {$g - 0.15}] }
-            hwire metal1 $left $right [vy $side $k 0] 0.46
-            vwire metal1 $g [vy $side $k 0] [vy $side $k 0.9] 0.3
-            via1 $g [vy $side $k 0.9]
+            set g [gap_u $c]
+            set left [expr {[column_u $c] + $::unit_length - 0.055}]
+            set right [expr {[column_u [expr {$c + 1}]] + 0.055}]
+            if {[unit_net $r [expr {$c + 1}]] < 0} { set right [expr {$g + 0.15}] }
+            uhwire metal1 $s $left $right $y 0.46
+            uvwire metal1 $s $g $y [expr {$y + $l0}] 0.3
+            via1 [expr {$s * $g}] [expr {$y + $l0}]
         }
 
-        # output tree along the row, one track per level
-        foreach {level span starts} {0.9 2 {0 4 8 12} 1.5 4 {1 9} 2.1 8 {3}} {
+        # output tree along the row, one track for each level
+        foreach {level span starts} [list $l0 2 {0 4 8 12} $l1 4 {1 9} $l2 8 {3}] {
             foreach c $starts {
-                set a [gap_x $c]
-                set b [gap_x [expr {$c + $span}]]
-                hwire metal2 [expr {$a - 0.16}] [expr {$b + 0.16}] [vy $side $k $level] 0.32
-                set mid [gap_x [expr {$c + $span / 2}]]
+                set a [gap_u $c]
+                set b [gap_u [expr {$c + $span}]]
+                if {$span == 8} {
+                    # the top track also shields the strap of the row below from the next one
+                    set a [expr {[top_u 0] - 0.84}]
+                    set b [expr {[top_u 15] + 0.84}]
+                }
+                uhwire metal2 $s [expr {$a - 0.16}] [expr {$b + 0.16}] [expr {$y + $level}] 0.32
+                set mid [gap_u [expr {$c + $span / 2}]]
                 if {$span < 8} {
-                    vwire metal1 $mid [vy $side $k $level] [vy $side $k [expr {$level + 0.6}]] 0.3
-                    via1 $mid [vy $side $k $level]
-                    via1 $mid [vy $side $k [expr {$level + 0.6}]]
+                    set next [expr {$y + $level + 0.6}]
+                    uvwire metal1 $s $mid [expr {$y + $level}] $next 0.3
+                    via1 [expr {$s * $mid}] [expr {$y + $level}]
+                    via1 [expr {$s * $mid}] $next
                 }
             }
         }
-        via2 [gap_x 7] [vy $side $k 2.1] 0.28 0.28
+        via2 [expr {$s * [gap_u 7]}] [expr {$y + $l2}]
 
-        # tops: stubs to the switch node straps
-        set stubs {}
+        # tops: a stub down to the strap, shared by a pair of one net across an odd gap
+        set stubs [dict create]
         for {set c 0} {$c < 16} {incr c} {
-            set net [unit_net $k $c]
-            if {[inner_dummy $k $c]} continue
-            if {$c % 2 == 1 && $c != 7 && $c != 15} {
-                set x [gap_x $c]
-                set right [expr {[column_x [expr {$c + 1}]] + 0.055}]
-                hwire metal1 [expr {[column_x $c] + $::unit_length - 0.055}] $right [vy $side $k 0] 0.46
-            } elseif {$c % 2 == 0 && $c != 0 && $c != 8} {
-                continue
+            set net [unit_net $r $c]
+            if {$net < 0} continue
+            if {$c % 2 == 0 && $c > 0 && [unit_net $r [expr {$c - 1}]] == $net} continue
+            if {$c % 2 == 1 && $c < 15 && [unit_net $r [expr {$c + 1}]] == $net} {
+                set u [gap_u $c]
+                uhwire metal1 $s [expr {[column_u $c] + $::unit_length - 0.055}] \
+                    [expr {[column_u [expr {$c + 1}]] + 0.055}] $y 0.46
             } else {
-                set x [top_x $c]
+                set u [top_u $c]
             }
-            vwire metal1 $x [vy $side $k 0] [vy $side $k -0.9] 0.3
-            via1 $x [vy $side $k -0.9]
-            dict lappend stubs $net $x
+            uvwire metal1 $s $u $y [strap_y $r] 0.3
+            via1 [expr {$s * $u}] [strap_y $r]
+            dict lappend stubs $net $u
         }
 
-        # one strap segment for each switch node, fed from the zone nearer its half
-        foreach half {0 1} {
-            set segments {}
-            dict for {net xs} $stubs {
-                set xs [lsort -real $xs]
-                if {($half == 0) != ([lindex $xs 0] < [gap_x 7])} continue
-                lappend segments [list $net [lindex $xs 0] [lindex $xs end]]
-            }
-            if {$half == 0} {
-                set segments [lsort -real -index 1 $segments]
-            } else {
-                set segments [lsort -real -decreasing -index 2 $segments]
-            }
-            set levels {-0.9 0.9 1.5 2.1}
-            foreach segment $segments level $levels {
-                if {$segment eq ""} break
-                lassign $segment net x1 x2
-                hwire metal2 [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [vy $side $k -0.9] 1.0
-                set feed [expr {$half == 0 ? $x1 : $x2}]
-                set width [expr {$level < 0 ? 1.0 : 0.3}]
-                if {$level > 0} {
-                    vwire metal3 $feed [vy $side $k [expr {$level + 0.15}]] [vy $side $k -0.9] 0.3
-                }
-                via2 $feed [vy $side $k -0.9]
-                lappend ::risers [list xslice${net}_$sw $half $feed [vy $side $k $level] $width]
-            }
+        # one strap for each switch node, reaching its feed
+        dict for {net us} $stubs {
+            set feed [dict get $::feeds $r $net]
+            set us [lsort -real [concat $us $feed]]
+            uhwire metal2 $s [expr {[lindex $us 0] - 0.16}] [expr {[lindex $us end] + 0.16}] \
+                [strap_y $r] $::strap_width
         }
     }
 
-    # output tree across the rows, one column per level, joined by metal4
+    # output tree across the rows, one column per level, joined by metal4, then the pin on
+    # metal5 inwards over the spines, which all cross it alike
     set points {}
-    for {set k 0} {$k <= 15} {incr k} { lappend points [vy $side $k 2.1] }
-    set x [gap_x 7]
+    for {set r 0} {$r <= 15} {incr r} { lappend points [expr {[row_y $r] + $l2}] }
+    set u [gap_u 7]
     for {set level 0} {$level < 4} {incr level} {
         set next {}
         foreach {a b} $points {
-            vwire metal3 $x $a $b 0.4
+            uvwire metal3 $s $u $a $b 0.4
             lappend next [expr {($a + $b) / 2.0}]
         }
         set points $next
         if {$level < 3} {
             foreach y $points {
-                hwire metal4 $x [expr {$x + 1.0}] $y 0.5
-                via3 $x $y
-                via3 [expr {$x + 1.0}] $y
+                uhwire metal4 $s $u [expr {$u + 1.0}] $y 0.5
+                via3 [expr {$s * $u}] $y
+                via3 [expr {$s * ($u + 1.0)}] $y
             }
-            set x [expr {$x + 1.0}]
+            set u [expr {$u + 1.0}]
         }
     }
     set y [lindex $points 0]
-    via3 $x $y
-    hwire metal4 $x $::east_edge $y 1.0
-    label_at $name metal4 [expr {$::east_edge - 0.5}] $y
-    lappend ::pins $name [list metal4 [expr {$::east_edge - 0.5}] $y]
+    via3 [expr {$s * $u}] $y
+    via4 [expr {$s * $u}] $y
+    uhwire metal5 $s $u $::pin_u $y 1.6
+    label_at $name metal5 [expr {$s * $::pin_u}] $y
+    lappend ::pins $name [list metal5 [expr {$s * $::pin_u}] $y]
 }
-
 
 # Switch drivers
 
@@ -661,16 +684,17 @@ proc row_plan {} {
     return $heights
 }
 
-# One chain in the column centred at x; d is +1 for the swp chain and -1 for the swn chain,
-# which is its mirror image. Stage inputs and outputs alternate between two tracks, and the
-# dummy net of the missing units has its own track towards the vdda side.
-proc draw_chain {slice weight x d} {
-    set suffix [expr {$d > 0 ? "_p" : "_n"}]
+# One chain in the column centred at x; side is p for the chain from q to swp and n for the
+# chain from q_b to swn, and d = -1 draws the mirror image, with vss on the right. Stage inputs
+# and outputs alternate between two tracks, and the dummy net of the missing units has its own
+# track towards the vdda side.
+proc draw_chain {slice weight x d side} {
+    set suffix _$side
     set track_a [expr {$x - $d * 1.0}]
     set track_b [expr {$x + $d * 1.0}]
     set vss_line [expr {$x - $d * $::column_pitch / 2.0}]
     set vdda_line [expr {$x + $d * $::column_pitch / 2.0}]
-    set sw [expr {$d > 0 ? "swp" : "swn"}]
+    set sw sw$side
     set first [lindex $::stages 0 0]
     set last [lindex $::stages end 1]
     set tracks [dict create]
@@ -762,21 +786,22 @@ proc draw_chain {slice weight x d} {
         incr row_index
     }
 
-    # tracks: q down to the pin, sw up to its channel track, the rest from first to last tap
+    # tracks: q down to the pin, sw up to the top of the chain and over to its centre, where the
+    # switch node leaves for the array; the rest from first to last tap
     dict for {net ys} $tracks {
         set tx [dict get $track $net]
         set ys [lsort -real $ys]
         if {$net eq $first} {
             vwire metal3 $tx $::driver_y0 [lindex $ys end] 0.4
-            set pin [expr {$d > 0 ? "q$slice" : "qb$slice"}]
+            set pin [expr {$side eq "p" ? "q$slice" : "qb$slice"}]
             label_at $pin metal3 $tx [expr {$::driver_y0 + 0.3}]
             lappend ::pins $pin [list metal3 $tx [expr {$::driver_y0 + 0.3}]]
         } elseif {$net eq $last} {
-            set node xslice${slice}_$sw
-            vwire metal3 $tx [expr {[lindex $ys 0] - 0.4}] [dict get $::track_y $node] 2.0
-            via3 $tx [dict get $::track_y $node] 1.6 1.0
-            lappend ::driver_taps $node $tx
-            label_at $node metal3 $tx [expr {$::channel_y0 - 1.0}]
+            set width [dict get $::switch_track $weight]
+            vwire metal3 $tx [expr {[lindex $ys 0] - 0.4}] [expr {$::chain_top + $width}] $width
+            dict set ::switch_low $weight [lindex $ys 0]
+            hwire metal3 $tx $x [expr {$::chain_top + $width / 2.0}] $width
+            label_at xslice${slice}_$sw metal3 $x [expr {$::chain_top + 1.0}]
         } else {
             vwire metal3 $tx [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.4
         }
@@ -784,29 +809,86 @@ proc draw_chain {slice weight x d} {
 }
 
 
-# Vref+ and vss: a two-level tree from the pin at the centre to four feeds of a strap
-proc feed_tree {layer strap_y0 strap_y1 x0 x1 name} {
-    set space [expr {$layer eq "metal5" ? 1.6 : 0.5}]
-    set length [expr {$x1 - $x0}]
-    set feeds {}
-    foreach i {0 1 2 3} { lappend feeds [expr {$x0 + ($i + 0.5) * $length / 4.0}] }
-    rect $layer $x0 $strap_y0 $x1 $strap_y1
-    set level1 [expr {$strap_y0 - $space - 4.0}]
-    set level2 [expr {$level1 - 4.0 - $space - 6.0}]
-    set mids {}
-    foreach {a b} $feeds {
-        hwire $layer [expr {$a - 4.0}] [expr {$b + 4.0}] $level1 8.0
-        vwire $layer $a $level1 $strap_y0 8.0
-        vwire $layer $b $level1 $strap_y0 8.0
-        lappend mids [expr {($a + $b) / 2.0}]
-        vwire $layer [lindex $mids end] $level2 $level1 12.0
+
+# Vref+ and vss: a tree from the pin at the centre to feeds spread evenly along a strap, one
+# level for each entry of heights. Every level is a band across the whole row, cut into one
+# piece a branch at the free positions nearest the natural cuts, so that every chain sees the
+# same metal over its q track and stage nets whatever its slice.
+proc nearest {values target} {
+    set best [lindex $values 0]
+    foreach value $values {
+        if {abs($value - $target) < abs($best - $target)} { set best $value }
     }
-    hwire $layer [expr {[lindex $mids 0] - 6.0}] [expr {[lindex $mids 1] + 6.0}] $level2 12.0
-    set root [expr {([lindex $mids 0] + [lindex $mids 1]) / 2.0}]
-    label_at $name $layer $root $level2
-    lappend ::pins $name [list $layer $root $level2]
-    return [dict create level1 $level1 level2 $level2 feeds $feeds mids $mids root $root \
-        strap_width [expr {$strap_y1 - $strap_y0}] segment [expr {$length / 4.0}]]
+    return $best
+}
+
+proc feed_tree {layer strap_y0 strap_y1 x0 x1 name heights free} {
+    set space [expr {$layer eq "metal5" ? 1.6 : 0.5}]
+    rect $layer $x0 $strap_y0 $x1 $strap_y1
+    set count [expr {1 << [llength $heights]}]
+    set segment [expr {($x1 - $x0) / double($count)}]
+    set nodes {}
+    for {set i 0} {$i < $count} {incr i} { lappend nodes [expr {$x0 + ($i + 0.5) * $segment}] }
+    set feeds $nodes
+    set top $strap_y0
+    set levels {}
+    set joint 8.0
+    foreach height $heights {
+        set y1 [expr {$top - $space}]
+        set y0 [expr {$y1 - $height}]
+        set pairs [expr {[llength $nodes] / 2}]
+        set mids {}
+        set bounds [list $x0]
+        for {set i 0} {$i < $pairs} {incr i} {
+            set a [lindex $nodes [expr {2 * $i}]]
+            set b [lindex $nodes [expr {2 * $i + 1}]]
+            lappend mids [expr {($a + $b) / 2.0}]
+            if {$i > 0} {
+                lappend bounds [nearest $free [expr {([lindex $nodes [expr {2 * $i - 1}]] + $a) / 2.0}]]
+            }
+            foreach node [list $a $b] {
+                rect $layer [expr {$node - $joint / 2.0}] $y1 [expr {$node + $joint / 2.0}] $top
+            }
+        }
+        lappend bounds $x1
+        for {set i 0} {$i < $pairs} {incr i} {
+            set left [expr {[lindex $bounds $i] + ($i > 0 ? $space / 2.0 : 0.0)}]
+            set right [expr {[lindex $bounds [expr {$i + 1}]] - ($i < $pairs - 1 ? $space / 2.0 : 0.0)}]
+            rect $layer $left $y0 $right $y1
+        }
+        lappend levels [list $y0 $y1 $height]
+        set nodes $mids
+        set top $y0
+        set joint 12.0
+    }
+    set root [lindex $nodes 0]
+    set pin_y [expr {$top + [lindex $heights end] / 2.0}]
+    label_at $name $layer $root $pin_y
+    lappend ::pins $name [list $layer $root $pin_y]
+    return [dict create levels $levels feeds $feeds root $root space $space segment $segment \
+        strap_width [expr {$strap_y1 - $strap_y0}] bottom $top pin_y $pin_y]
+}
+
+# Resistance of a feed tree from its drawn sizes: each branch from the centre of its piece to
+# the joint at the level above, the root level first, and half a segment of strap, which is
+# the worst difference between two drivers.
+proc feed_figures {tree sheet} {
+    set branches {}
+    set reach [expr {[dict get $tree segment] / 2.0}]
+    foreach level [dict get $tree levels] {
+        lassign $level y0 y1 height
+        set branches [linsert $branches 0 [expr {$sheet * $reach / $height}]]
+        set reach [expr {$reach * 2.0}]
+    }
+    set along [expr {$sheet * [dict get $tree segment] / 2.0 / [dict get $tree strap_width]}]
+    set common 0.0
+    set share 2.0
+    foreach branch $branches {
+        set common [expr {$common + $branch / $share}]
+        set share [expr {$share * 2.0}]
+    }
+    set common [expr {$common + $sheet * [dict get $tree segment] / 12.0 / [dict get $tree strap_width] / ($share / 2.0)}]
+    return [list $branches $common $along]
 }
 
 
@@ -815,9 +897,10 @@ proc feed_tree {layer strap_y0 strap_y1 x0 x1 name} {
 load core -silent
 snap internal
 set pins {}
-set driver_taps {}
 
 # Driver rows from the bottom edge, with room below for the supply straps and the vss tree
+set vss_levels {8.0 12.0 20.0}
+set vrefp_levels {8.0 12.0 20.0}
 set row_heights [row_plan]
 set row_gap 0.8
 set slices [llength $slice_weights]
@@ -826,7 +909,8 @@ set swn_top 0.0
 for {set i 0} {$i <= $swn_index} {incr i} {
     set swn_top [expr {$swn_top + [lindex $row_heights $i] + ($i > 0 ? $row_gap : 0)}]
 }
-set m4_stack [expr {0.2 + $vss_strap + 0.5 + 8.0 + 0.5 + 12.0 + 0.5 + 3.0 + 0.5 + 3.0}]
+set m4_stack [expr {0.2 + $vss_strap + 0.5 + 3.0 + 0.5 + 3.0}]
+foreach h $vss_levels { set m4_stack [expr {$m4_stack + 0.5 + $h}] }
 set driver_y0 0.0
 set stage_y0 [expr {max(2.0, $m4_stack + 1.0 - $swn_top)}]
 set row_bottoms {}
@@ -838,113 +922,226 @@ foreach h $row_heights {
 set swp_top [expr {$y - $row_gap}]
 set swn_top [expr {$stage_y0 + $swn_top}]
 
-# Channel of switch node tracks above the drivers
-set channel_y0 [expr {$swp_top + 2.0 + $track_pitch}]
-set track_y [dict create]
-set track 0
-for {set s 0} {$s < $slices} {incr s} {
-    foreach sw {swp swn} {
-        dict set track_y xslice${s}_$sw [expr {$channel_y0 + $track_width / 2.0 + $track * $track_pitch}]
-        incr track
+# The switch node turns to the centre of its column above the top row, clear of the gate track
+set chain_top [expr {$swp_top + 1.0}]
+
+# Arrays above the drivers, the switch node channel above the arrays
+set ring_y [expr {$chain_top + $ring_gap}]
+set array_u0 [expr {$unit_pitch + 2.0}]
+set pin_u [expr {[column_u -1] + $unit_length / 2.0}]
+set channel_y [expr {[row_y -1] + $channel_gap}]
+set spine_top [expr {[row_y -1] + 1.0}]
+proc track_y {k} { return [expr {$::channel_y + $k * $::track_pitch}] }
+
+# Chains from the axis out: the unary slices and w8 packed, each the mirror image of the next
+# so that neighbours share a supply line, then w4, w2 and w1 under their own units
+set chain_u {}
+for {set i 0} {$i < 16} {incr i} { lappend chain_u [expr {30.0 + $i * $column_pitch}] }
+lappend chain_u [gap_u 9] [gap_u 12] [top_u 14]
+
+# Unary switch nodes: a spine from the driver up through the array, where it takes the strap
+# of its inner half, to its track in the channel, and a leg from the track's outer end down to
+# the strap of its outer half. Tracks and their legs alternate between metal3 and metal4, so
+# that no two wires of one layer run side by side within Magic's 8 um coupling halo, and the
+# spines cross the tracks on metal5. The outer end of each track is placed so that every
+# unary node has the same estimated capacitance.
+proc wire_cap {layer width} {
+    set rules {metal2 {17.5 37.76} metal3 {12.37 40.99} metal4 {8.42 36.68} metal5 {6.32 38.85}}
+    lassign [dict get $rules $layer] area perimeter
+    return [expr {$area * $width + 2.0 * $perimeter}]
+}
+
+# Overlap of a metal5 spine over track k where it crosses, less what the neck takes off a
+# metal4 track, aF
+proc crossing_cap {k} {
+    set parity [expr {$k % 2}]
+    set width [lindex $::track_widths $parity]
+    if {[lindex $::track_layers $parity] eq "metal3"} {
+        return [expr {$::channel_spine_width * $width * 19.63}]
+    }
+    return [expr {$::channel_spine_width * $::neck_width * 68.33 \
+        - ($width - $::neck_width) * $::neck_length * 8.42}]
+}
+
+proc route_cap {k length} {
+    set parity [expr {$k % 2}]
+    set layer [lindex $::track_layers $parity]
+    set width [lindex $::track_widths $parity]
+    set leg [wire_cap [lindex $::leg_layers $parity] [lindex $::leg_widths $parity]]
+    set ty [track_y $k]
+    set crossings [expr {(14 - $k) * [crossing_cap $k]}]
+    for {set j 0} {$j < $k} {incr j} {
+        set crossings [expr {$crossings + [crossing_cap $j]}]
+    }
+    return [expr {[wire_cap metal4 $::spine_width] * ($::spine_top - $::chain_top) \
+        + [wire_cap metal5 $::channel_spine_width] * ($ty - $::spine_top) \
+        + $leg * ($ty - [strap_y [expr {14 - $k}]]) + [wire_cap $layer $width] * $length \
+        + $crossings + $::tree_crossing * (14 - $k)}]
+}
+
+set leg_u [list [expr {[gap_u 7] + 5.0}]]
+set unary_cap [route_cap 0 [expr {[lindex $leg_u 0] - [lindex $chain_u 0]}]]
+for {set k 1} {$k < 15} {incr k} {
+    set parity [expr {$k % 2}]
+    set track [wire_cap [lindex $track_layers $parity] [lindex $track_widths $parity]]
+    lappend leg_u [expr {[lindex $chain_u $k] + ($unary_cap - [route_cap $k 0.0]) / $track}]
+}
+for {set k 1} {$k < 15} {incr k} {
+    set step [expr {[lindex $leg_u $k] - [lindex $leg_u [expr {$k - 1}]]}]
+    if {$step < 4.0} { error "legs [expr {$k - 1}] and $k are $step um apart" }
+}
+if {[lindex $leg_u end] > [top_u 15]} { error "leg 14 lies beyond the outer strap" }
+
+# Feed of every strap: row, net, u
+set feeds [dict create]
+for {set k 0} {$k < 15} {incr k} {
+    dict set feeds $k $k [lindex $chain_u $k]
+    dict set feeds [expr {14 - $k}] $k [lindex $leg_u $k]
+}
+foreach i {15 16 17 18} { dict set feeds 15 $i [lindex $chain_u $i] }
+
+draw_array -1 outp
+draw_array 1 outn
+
+# Drivers
+set chains {}
+foreach s {-1 1} side {p n} {
+    set i 0
+    foreach weight $slice_weights {
+        set x [expr {$s * [lindex $chain_u $i]}]
+        set d [expr {$s * ($i % 2 == 0 ? 1 : -1)}]
+        draw_chain $i $weight $x $d $side
+        lappend chains [list $x $d $i]
+        incr i
     }
 }
-set channel_y1 [expr {$channel_y0 + ($track + 1) * $track_pitch}]
 
-# Arrays: outn nearer the drivers, outp beyond it, mirrored about the axis between them
-set array_x0 [expr {$unit_gap / 2.0 - 8 * $unit_pitch}]
-set axis_y [expr {$channel_y1 + 2.0 + $axis_gap + 17 * $row_pitch + 2.5}]
-set driver_x0 [expr {-$slices * $column_pitch}]
-set west_limit [expr {min([column_x -1], $driver_x0 - 0.5)}]
-set east_limit [expr {max([column_x 17] - $unit_gap, -$driver_x0 + 0.5)}]
-set zone_width [expr {(2 * $slices + 2) * $riser_pitch}]
-set west_vss [expr {$west_limit - 2.0 - $zone_width - 2.0}]
-set east_vss [expr {$east_limit + 2.0 + $zone_width + 2.0}]
-set east_edge [expr {$east_vss + 3.0}]
+foreach s {-1 1} {
+    # unary spines, tracks and legs
+    for {set k 0} {$k < 15} {incr k} {
+        set parity [expr {$k % 2}]
+        set layer [lindex $track_layers $parity]
+        set width [lindex $track_widths $parity]
+        set leg_layer [lindex $leg_layers $parity]
+        set leg_width [lindex $leg_widths $parity]
+        set x [expr {$s * [lindex $chain_u $k]}]
+        set lx [expr {$s * [lindex $leg_u $k]}]
+        set ty [track_y $k]
+        set outer [strap_y [expr {14 - $k}]]
 
-draw_array 1 outp
-draw_array -1 outn
+        via3 $x [expr {$chain_top + 1.0}] 1.4 1.4
+        vwire metal4 $x $chain_top [expr {$chain_top + 2.0}] $spine_width
+        vwire metal4 $x [expr {$chain_top + 2.0}] [expr {[strap_y 15] + 1.0}] $neck_width
+        vwire metal4 $x [expr {[strap_y 15] + 1.0}] $spine_top $spine_width
+        via4 $x [expr {$spine_top - 0.8}]
+        vwire metal5 $x [expr {$spine_top - 1.6}] [expr {$ty + 0.8}] $channel_spine_width
+        via3 $x [strap_y $k] 1.0 0.8
+        via2 $x [strap_y $k] 1.0 0.8
+        via4 $x $ty
+        if {$layer eq "metal3"} { via3 $x $ty 0.6 0.6 }
+        set start [expr {[lindex $chain_u $k] - $width / 2.0}]
+        if {$layer eq "metal4"} {
+            foreach j [lrange $chain_u [expr {$k + 1}] 14] {
+                uhwire metal4 $s $start [expr {$j - $neck_length / 2.0}] $ty $width
+                uhwire metal4 $s [expr {$j - $neck_length / 2.0}] [expr {$j + $neck_length / 2.0}] \
+                    $ty $neck_width
+                set start [expr {$j + $neck_length / 2.0}]
+            }
+        }
+        uhwire $layer $s $start [expr {[lindex $leg_u $k] + $leg_width / 2.0}] $ty $width
+        vwire $leg_layer $lx [expr {$outer - 0.4}] [expr {$ty + $width / 2.0}] $leg_width
+        if {$leg_layer eq "metal4"} { via3 $lx $outer 0.6 0.6 }
+        via2 $lx $outer 0.6 0.6
+    }
 
-# Drivers, each slice with its swp chain west and its swn chain east
-set slice 0
-foreach weight $slice_weights {
-    set x [expr {$driver_x0 + (2 * $slice + 0.5) * $column_pitch}]
-    draw_chain $slice $weight $x 1
-    draw_chain $slice $weight [expr {$x + $column_pitch}] -1
-    incr slice
+    # binary drops, with their matching wire in the band below the ring: one wide metal1 strip
+    # each, centred on the drop where its units allow
+    foreach i {15 16 17 18} weight {w8 w4 w2 w1} {
+        set u [lindex $chain_u $i]
+        set x [expr {$s * $u}]
+        set width [dict get $drop_width $weight]
+        vwire metal3 $x $chain_top [expr {[strap_y 15] + 0.3}] $width
+        via2 $x [strap_y 15] [expr {max(0.28, $width - 0.2)}] 0.6
+
+        set length [dict get $padding $weight]
+        if {$length <= 0.0} continue
+        set low [lindex {4.0 207.5 298.5 344.0} [expr {$i - 15}]]
+        set high [lindex {196.0 297.5 343.0 408.0} [expr {$i - 15}]]
+        if {$length > $high - $low} { error "no room for the matching wire of $weight" }
+        set left [expr {max($low, min($u - $length / 2.0, $high - $length))}]
+        set y [expr {$chain_top + 2.5 + $padding_width / 2.0}]
+        uhwire metal1 $s $left [expr {$left + $length}] $y $padding_width
+        via1 $x $y [expr {max(0.26, $width - 0.2)}] 1.0
+        via2 $x $y [expr {max(0.28, $width - 0.2)}] 1.0
+    }
 }
 
 # Pre-driver supply lines at the column edges, from the lowest row up, tied to their straps
 set vdda_y [expr {$swn_top + 0.2 - $m4_stack + 1.5}]
 set vss_pre_y [expr {$vdda_y + 3.5}]
 set line_top [expr {[lindex $row_bottoms [expr {$swn_index - 1}]] + [lindex $row_heights [expr {$swn_index - 1}]]}]
-for {set j 0} {$j <= 2 * $slices} {incr j} {
-    set x [expr {$driver_x0 + $j * $column_pitch}]
-    set strap_y [expr {$j % 2 == 0 ? $vss_pre_y : $vdda_y}]
+set lines [dict create]
+foreach chain $chains {
+    lassign $chain x d
+    foreach net {vss vdda} sign {-1 1} {
+        set lx [format %.3f [expr {$x + $sign * $d * $column_pitch / 2.0}]]
+        if {[dict exists $lines $lx] && [dict get $lines $lx] ne $net} {
+            error "supply lines of vss and vdda meet at x = $lx"
+        }
+        dict set lines $lx $net
+    }
+}
+dict for {x net} $lines {
+    set strap_y [expr {$net eq "vss" ? $vss_pre_y : $vdda_y}]
     vwire metal3 $x [expr {min($strap_y - 1.5, $stage_y0)}] $line_top 1.0
     via3 $x $strap_y 0.8 2.4
 }
-hwire metal4 [expr {$driver_x0 - 0.5}] [expr {-$driver_x0 + 0.5}] $vdda_y 3.0
-hwire metal4 [expr {$west_vss - 0.75}] [expr {$east_vss + 0.75}] $vss_pre_y 3.0
-label_at vdda metal4 [expr {$column_pitch / 2.0}] $vdda_y
-lappend pins vdda [list metal4 [expr {$column_pitch / 2.0}] $vdda_y]
-
-# dummy ring ties, down to the vss strap of the pre-drivers
-foreach x [list $west_vss $east_vss] {
-    vwire metal3 $x [expr {$vss_pre_y - 1.5}] [vy 1 -1 0.5] 1.5
-    via3 $x $vss_pre_y 1.0 2.4
-}
+set free [lsort -real [concat 0.0 [dict keys $lines]]]
+set row_x0 [expr {[lindex $free 0] - 0.5}]
+set row_x1 [expr {[lindex $free end] + 0.5}]
+hwire metal4 $row_x0 $row_x1 $vdda_y 3.0
+hwire metal4 $row_x0 $row_x1 $vss_pre_y 3.0
+label_at vdda metal4 0.0 $vdda_y
+lappend pins vdda [list metal4 0.0 $vdda_y]
 
 # Vref+ strap over the switch pfets, vss strap over the switch nfets and the last stages
-set row_x0 [expr {$driver_x0 - 0.5}]
-set row_x1 [expr {-$driver_x0 + 0.5}]
 set swp_bottom [lindex $row_bottoms end]
 set vrefp_strap [expr {max($vrefp_strap, $swp_top - $swp_bottom + 0.8)}]
 set vrefp_tree [feed_tree metal5 [expr {$swp_top + 0.5 - $vrefp_strap}] [expr {$swp_top + 0.5}] \
-    $row_x0 $row_x1 vrefp]
+    $row_x0 $row_x1 vrefp $vrefp_levels $free]
 set vss_tree [feed_tree metal4 [expr {$swn_top + 0.2 - $vss_strap}] [expr {$swn_top + 0.2}] \
-    $row_x0 $row_x1 vss]
-vwire metal4 [dict get $vss_tree root] $vss_pre_y [dict get $vss_tree level2] 6.0
+    $row_x0 $row_x1 vss $vss_levels $free]
 
-# Risers: sorted in each zone so that every extension passes only risers that end below it.
-# A riser is half as wide as the driver's own vertical, so the height of a cell's track in the
-# channel does not change the switch node resistance that the cell sees, to first order.
-foreach half {0 1} {
-    set zone {}
-    foreach riser $risers {
-        if {[lindex $riser 1] == $half} { lappend zone $riser }
-    }
-    set zone [lsort -real -index 3 $zone]
-    set i 0
-    foreach riser $zone {
-        lassign $riser net half_ feed end width
-        if {$half == 0} {
-            set x [expr {$west_limit - 2.0 - ($i + 0.5) * $riser_pitch}]
-        } else {
-            set x [expr {$east_limit + 2.0 + ($i + 0.5) * $riser_pitch}]
-        }
-        set ty [dict get $track_y $net]
-        vwire metal3 $x [expr {$ty - 0.75}] [expr {$end + $width / 2.0}] 1.0
-        hwire metal3 $x [expr {$feed + ($feed > $x ? 1 : -1) * $width / 2.0}] $end $width
-        via3 $x $ty 0.6 1.0
-        dict lappend track_ends $net $x
-        incr i
-    }
+# The switch node of w2 and w1 climbs past the empty pfet rows of its chain under the Vref+
+# strap, which a slot keeps off it; w1 would otherwise miss its weight's share.
+foreach chain $chains {
+    lassign $chain x d slice
+    if {$slice < 17} continue
+    set tx [expr {$x - $d * 1.0}]
+    box values [u [expr {$tx - 0.8}]] [u [expr {$swp_top + 0.5 - $vrefp_strap + 1.6}]] \
+        [u [expr {$tx + 0.8}]] [u [expr {$swp_top - 1.1}]]
+    erase metal5
 }
 
-# Channel tracks between the risers and the driver taps
-dict for {net y} $track_y {
-    set xs [dict get $track_ends $net]
-    lappend xs [dict get $driver_taps $net]
-    set xs [lsort -real $xs]
-    hwire metal4 [expr {[lindex $xs 0] - 1.0}] [expr {[lindex $xs end] + 1.0}] $y $track_width
+# The vss strap keeps off the stage tracks of the binary drivers in the same way, since a
+# lighter weight shares them among fewer slices
+foreach chain $chains {
+    lassign $chain x d slice
+    if {$slice < 15} continue
+    box values [u [expr {$x - 1.6}]] [u [expr {$swn_top + 0.2 - $vss_strap + 0.5}]] \
+        [u [expr {$x + 1.6}]] [u [expr {$swn_top - 0.3}]]
+    erase metal4
 }
+vwire metal4 [dict get $vss_tree root] $vss_pre_y [dict get $vss_tree pin_y] 6.0
 
-# vss tracks either side of the channel, so that the outer tracks see two neighbours as the others do
-foreach y [list [expr {$channel_y0 - $track_pitch + $track_width / 2.0}] \
-        [expr {$channel_y1 - $track_pitch + $track_width / 2.0}]] {
-    hwire metal4 [expr {$west_vss - 0.75}] [expr {$east_vss + 0.75}] $y $track_width
-    via3 $west_vss $y 1.0 1.0
-    via3 $east_vss $y 1.0 1.0
+# dummy rings down to the vss strap, beside the roots of the feeds
+set vss_mid [expr {$swn_top + 0.2 - $vss_strap / 2.0}]
+foreach s {-1 1} {
+    set x [expr {$s * ([column_u -1] + 0.3)}]
+    via1 $x [row_y 16]
+    via2 $x [row_y 16]
+    vwire metal3 $x $vss_mid [row_y 16] 1.0
+    via3 $x $vss_mid 0.8 2.4
 }
 
 # Contacts last
@@ -973,39 +1170,106 @@ puts "core area: $area"
 save core
 
 
-# Resistance of the Vref+ and vss feeds from the drawn sizes. Sheet resistance in ohm per
-# square, typical, as in the kit's Magic rules (metal4 47 mohm, metal5 29 mohm).
-proc feed_figures {tree sheet strap_width} {
-    set mids [dict get $tree mids]
-    set feeds [dict get $tree feeds]
-    set level1 [dict get $tree level1]
-    set level2 [dict get $tree level2]
-    set segment [dict get $tree segment]
-    set strap_y0 [expr {$level1 + 4.0 + ($sheet < 0.04 ? 1.6 : 0.5)}]
-    set half [expr {$sheet * ((abs([lindex $mids 0] - [dict get $tree root])) / 12.0 \
-        + ($level1 - $level2) / 12.0)}]
-    set quarter [expr {$sheet * ((abs([lindex $feeds 0] - [lindex $mids 0])) / 8.0 \
-        + ($strap_y0 - $level1) / 8.0)}]
-    set along [expr {$sheet * $segment / 2.0 / $strap_width}]
-    set common [expr {$half / 2.0 + $quarter / 4.0 + $sheet * $segment / 48.0 / $strap_width}]
-    return [list $half $quarter $along $common]
-}
-lassign [feed_figures $vrefp_tree 0.029 $vrefp_strap] vrefp_half vrefp_quarter vrefp_along vrefp_common
-lassign [feed_figures $vss_tree 0.047 $vss_strap] vss_half vss_quarter vss_along vss_common
+# Wiring table. Sheet resistance in ohm per square, typical, as in the kit's Magic rules
+# (metal4 47 mohm, metal5 29 mohm).
+lassign [feed_figures $vrefp_tree 0.029] vrefp_branches vrefp_common vrefp_along
+lassign [feed_figures $vss_tree 0.047] vss_branches vss_common vss_along
 set table [open wiring.md w]
 puts $table "# Vref+ and vss feeds of the switch drivers"
 puts $table ""
 puts $table "Written by layout/core.tcl from the drawn widths and lengths, with the kit's typical sheet"
 puts $table "resistance (metal5 29 mohm, metal4 47 mohm per square). Extraction gives capacitance only."
-puts $table "Each feed is a two-level tree from the pin at its root to four points of a strap over the"
+puts $table "Each feed is a three-level tree from the pin at its root to eight points of a strap over the"
 puts $table "switches (Vref+ on metal5 over the pfets, vss on metal4 over the nfets); the pin is the"
 puts $table "sense point of the Vref+ buffer."
 puts $table ""
 puts $table "| Part | Vref+ (ohm) | vss (ohm) |"
 puts $table "|---|---|---|"
-puts $table [format "| Pin to either half of the tree, shared by half the drivers | %.3f | %.3f |" $vrefp_half $vss_half]
-puts $table [format "| Half to one strap feed, shared by a quarter of the drivers | %.3f | %.3f |" $vrefp_quarter $vss_quarter]
+foreach part {"Pin to either half of the tree, shared by half the drivers"
+              "Half to one quarter, shared by a quarter of the drivers"
+              "Quarter to one strap feed, shared by an eighth of the drivers"} \
+        vrefp_branch $vrefp_branches vss_branch $vss_branches {
+    puts $table [format "| %s | %.3f | %.3f |" $part $vrefp_branch $vss_branch]
+}
 puts $table [format "| Shared by all drivers, the drop per ampere of an even load | %.3f | %.3f |" $vrefp_common $vss_common]
 puts $table [format "| Worst difference between two drivers, feed to strap end (budget 0.1) | %.3f | %.3f |" $vrefp_along $vss_along]
+
+# Series resistance of the switch node wiring between each switch and the tops of its units,
+# without vias: the track in the driver from the middle of the switch rows, the spine, and
+# each strap as the mean distance from its feed to its units.
+set sheet {metal2 0.125 metal3 0.047 metal4 0.047 metal5 0.029}
+proc wire_r {layer length width} {
+    return [expr {[dict get $::sheet $layer] * abs($length) / $width}]
+}
+proc strap_r {feed tops} {
+    set sum 0.0
+    set units 0
+    foreach {u n} $tops {
+        set sum [expr {$sum + $n * abs($feed - $u)}]
+        incr units $n
+    }
+    return [wire_r metal2 [expr {$sum / $units}] $::strap_width]
+}
+proc driver_r {weight} {
+    set low [dict get $::switch_low $weight]
+    return [wire_r metal3 [expr {($::chain_top - $low) / 2.0}] [dict get $::switch_track $weight]]
+}
+set inner_tops [list [top_u 0] 1 [gap_u 1] 2 [gap_u 3] 2 [gap_u 5] 2 [top_u 7] 1]
+set outer_tops [list [top_u 8] 1 [gap_u 9] 2 [gap_u 11] 2 [gap_u 13] 2 [top_u 15] 1]
+
+# unary cells: the shared part, then each half of eight units through its own path
+set half [expr {8 * 12750.0 / 16.0}]
+set unary_r {}
+for {set k 0} {$k < 15} {incr k} {
+    set parity [expr {$k % 2}]
+    set layer [lindex $track_layers $parity]
+    set width [lindex $track_widths $parity]
+    set length [expr {[lindex $leg_u $k] - [lindex $chain_u $k]}]
+    if {$layer eq "metal4"} {
+        set necks [expr {(14 - $k) * $neck_length}]
+        set track [expr {[wire_r metal4 [expr {$length - $necks}] $width] \
+            + [wire_r metal4 $necks $neck_width]}]
+    } else {
+        set track [wire_r $layer $length $width]
+    }
+    set shared [expr {[driver_r w16] \
+        + [wire_r metal4 [expr {[strap_y $k] - $chain_top}] $spine_width]}]
+    set inner [strap_r [lindex $chain_u $k] $inner_tops]
+    set outer [expr {[wire_r metal4 [expr {$spine_top - [strap_y $k]}] $spine_width] \
+        + [wire_r metal5 [expr {[track_y $k] - $spine_top}] $channel_spine_width] + $track \
+        + [wire_r [lindex $leg_layers $parity] [expr {[track_y $k] - [strap_y [expr {14 - $k}]]}] \
+            [lindex $leg_widths $parity]] + [strap_r [lindex $leg_u $k] $outer_tops]}]
+    set a [expr {$inner + $half}]
+    set b [expr {$outer + $half}]
+    lappend unary_r [expr {$shared + $a * $b / ($a + $b) - $half / 2.0}]
+}
+
+# binary cells
+set binary_r {}
+set binary_tops [list $inner_tops [list [top_u 8] 1 [gap_u 9] 2 [top_u 11] 1] \
+    [list [top_u 12] 1 [top_u 13] 1] [list [top_u 14] 1]]
+foreach i {15 16 17 18} weight {w8 w4 w2 w1} tops $binary_tops {
+    lappend binary_r [expr {[driver_r $weight] + [wire_r metal3 [expr {[strap_y 15] - $chain_top}] \
+        [dict get $drop_width $weight]] + [strap_r [lindex $chain_u $i] $tops]}]
+}
+
+set low [tcl::mathfunc::min {*}$unary_r]
+set high [tcl::mathfunc::max {*}$unary_r]
+puts $table ""
+puts $table "# Switch node wiring"
+puts $table ""
+puts $table "Series resistance of the wiring from each switch to the tops of its units (the driver's own"
+puts $table "track, spine, channel track, leg and straps, each strap as the mean distance from its feed to"
+puts $table "its units; vias not counted), and its share of the cell's resistance at 12.75 kohm a unit. A"
+puts $table "share common to every cell is a gain error of the network; a difference between cells is a"
+puts $table "weight error."
+puts $table ""
+puts $table "| Cell | Wiring (ohm) | Share (%) |"
+puts $table "|---|---|---|"
+puts $table [format "| Unary, 15 cells | %.2f to %.2f | %.3f to %.3f |" $low $high \
+    [expr {100.0 * $low * 16 / 12750.0}] [expr {100.0 * $high * 16 / 12750.0}]]
+foreach weight {8 4 2 1} r $binary_r {
+    puts $table [format "| w%d | %.2f | %.3f |" $weight $r [expr {100.0 * $r * $weight / 12750.0}]]
+}
 close $table
 quit -noprompt

@@ -98,24 +98,46 @@ from the next rising edge of `clk`.
 ![Drawn core](doc/core_layout.png)
 
 The core is drawn by `layout/core.tcl` and signed off on its own in `signoff/core.toml`. It
-measures 558.8 um by 317.9 um (0.178 mm2, the bounding box of its GDS). The outp array (top) and
-the outn array below it are mirror images about the axis between them.
-Each holds 16 x 16 units in a ring of dummies, and group k of a side sits on the left half of
-row k and the right half of row 15 - k, so every unary cell has its centroid at the array's
-centre. The binary cells share the first and last rows the same way, with one inner dummy
-opposite the w1 unit. The unit bottoms join their pin through an H tree, one track for each
-level. Below the arrays, a channel carries the 38 switch nodes from the zones of risers at both
-ends to the 19 drivers, which sit in one row in the order of their slices, each with its swp
-chain west and its swn chain east. Vref+ and vss reach the switches through two-level trees and
-straps over the switch rows; their resistance is in `layout/wiring.md`.
+measures 821.5 um by 286.5 um (0.235 mm2, the bounding box of its GDS). The outp array (west)
+and the outn array (east) are mirror images about the axis between them, the drivers sit in one
+row below both, and the channel of the unary switch nodes lies above them. Each array holds
+16 x 16 units in a ring of dummies. The unary cells fill rows 0 to 14, counted down from the
+top, and group k takes the inner half of row k and the outer half of row 14 - k, so every unary
+cell has its centroid at the centre of those rows. Row 15 faces the drivers and holds the binary
+cells of 8, 4, 2 and 1 units and one dummy, each above its own driver. The unit bottoms join
+their pin through an H tree along each row and a binary tree across the 16 rows.
 
-Each chain is a column of device rows, nfet below pfet, from `q` at the bottom up to the
-switch: stage 1, the 16 stage-2 slices, stage 3 and the switch. Every weight draws the same 16
-fingers in the stage-2 and stage-3 rows. In a weight below 16 the slices of the missing units
-sit beside the real ones and drive `dummy_p` (or `dummy_n`), and the gate loads stand in the
-stage-3 row where the missing units would be, with drain, source and body on their rail. LVS
-compares the gate loads like any other transistor. Their gate is on another net, so they are not
-dropped as shorted dummies.
+The drivers are in the order of their groups, the swp chains under the outp array and the swn
+chains under the outn array. The unary chains and w8 are packed from the axis outwards, each
+the mirror image of its neighbour so that they share supply lines, and w4, w2 and w1 stand
+under their own units. Each chain is a column of device rows, nfet below pfet, from `q` at the
+bottom up to the switch: stage 1, the 16 stage-2 slices, stage 3 and the switch. Every weight
+draws the same 16 fingers in the stage-2 and stage-3 rows. In a weight below 16 the slices of
+the missing units sit beside the real ones and drive `dummy_p` (or `dummy_n`), and the gate
+loads stand in the stage-3 row where the missing units would be, with drain, source and body on
+their rail. LVS compares the gate loads like any other transistor. Their gate is on another
+net, so they are not dropped as shorted dummies. Vref+ and vss reach the switches through
+three-level trees and straps over the switch rows.
+
+A unary switch node leaves its driver on a spine that climbs through the array, takes the strap
+of its inner half where it crosses that row, and goes on to its own track in the channel. A leg
+comes down from the outer end of the track to the strap of its outer half. Tracks and legs
+alternate between metal3 and metal4 and the spines cross the tracks on metal5, so no two switch
+node wires of one layer run side by side within 8 um. The ends of the tracks are placed so that
+every unary node has the same estimated capacitance. A binary node is its strap in row 15 and a
+short drop to its driver, with a metal1 matching wire below the ring for w8 and w4.
+`layout/wiring.md` gives the resistance of the Vref+ and vss feeds and of the switch node wiring.
+
+Switch nodes, `q` and `q_b` in Magic's extraction of the drawn core (`make core-netlist`), the
+same on both sides:
+
+| Cell | Switch node (fF) | Largest coupling to another switch node | `q`, `q_b` (fF) |
+|---|---|---|---|
+| Unary, 15 cells | 202.1 to 205.7 | 1.13 to 1.26 % (its neighbour) | 10.21 to 10.27 |
+| w8 | 99.8 | 0.98 % | 10.21 to 10.24 |
+| w4 | 50.3 | 0.40 % | 10.20 to 10.24 |
+| w2 | 24.5 | 0.39 % | 10.20 to 10.24 |
+| w1 | 13.8 to 14.0 | 0.55 % | 10.20 to 10.23 |
 
 The netlist that the top level simulates is Magic's capacitance-only extraction with every
 transistor's fingers merged into one instance with `m` (`layout/merge_fingers.py`). It holds
