@@ -616,8 +616,10 @@ Switch nodes far heavier than their cells
    ====================================  ==============  ==============  ==============
 
    ``static`` at tt on the extracted core reads an INL of 0.025 LSB, a DNL of 0.0012 LSB and an
-   output resistance span of 0.103 % (``build/signoff/layout4/static``). The unary cells now
-   switch within 1 ps of each other; the binary cells still lag (next entry).
+   output resistance span of 0.103 % (``build/signoff/layout4/static``), and ``top_mixing`` at
+   tt takes 75.6 mW against 80.7 mW, with a mixing SFDR of 54.2 dBc and bin 64 at -63.3 dBc
+   (``build/signoff/layout4/mixing``). The unary cells now switch within 1 ps of each other;
+   the binary cells still lag (next entry).
 
 The binary drivers' own nets do not scale
    With their switch nodes at their weight's share, the binary cells still lag the unary ones
