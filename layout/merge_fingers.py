@@ -121,8 +121,9 @@ def merge(text, top, port_order):
         for name in GEOMETRY:
             mean = sum(number(v.get(name, "0")) for v in group) / len(group)
             averages.append(f"{name}={mean:.6g}")
+        # the kit scales a device's mismatch by its mult, so mult goes with m, as in the schematic
         out.append(f"xm{index} {drain} {gate} {source} {body} {model} w={width} l={length} "
-                   f"m={len(group)} " + " ".join(averages))
+                   f"mult={len(group)} m={len(group)} " + " ".join(averages))
     for index, (nodes, model, values) in enumerate(resistors):
         text_values = " ".join(f"{k}={v}" for k, v in values.items())
         out.append(f"xr{index} {' '.join(nodes)} {model} {text_values}")

@@ -40,6 +40,8 @@ def test_fingers_in_either_orientation_become_one_instance():
     assert words[1:5] == ["out", "in", "vss", "vss"]
     values = dict(w.split("=") for w in words if "=" in w)
     assert values["m"] == "3"
+    # the kit's mismatch scales with mult, so it must count the fingers as m does
+    assert values["mult"] == "3"
     # areas of the three fingers add up to what Magic gave, drain and source kept apart
     assert 3 * float(values["ad"]) == pytest.approx(0.3 + 0.3 + 0.3)
     assert 3 * float(values["as"]) == pytest.approx(0.6 + 0.0 + 0.0)
