@@ -120,14 +120,16 @@ echo "warm-up: rcm $&rcm ohm, network $&network A, target $&target A, first gues
 * current. The network's load follows Vref+, which the levels leave some millivolts off in the
 * pre-run, so the load is referred back to Vref+ at the start (the bleed's fifth of it is left
 * out). The early window holds three periods of midscale from the first clock edge. The record
-* window is one cycle of the 2 f0 load ripple from 11.25 ns. The decap's mean current over a
-* window is C (V(end) - V(start)) / T, with each V the mean over one clock period about that time,
-* which takes out the switching ripple; the two ends of the record window also sit at one phase of
-* the 2 f0 ripple. The decap is taken at its nominal 2.09 nF, 11 % off at
+* window from 11.25 ns is the fewest whole cycles of the 2 f0 load ripple that last 20 ns (two in
+* mixing mode, four in baseband), because a shorter one sits on the record's own onset. The
+* decap's mean current over a window is C (V(end) - V(start)) / T, each V the mean over one clock
+* period about that time, which takes out the switching ripple; the two ends of the record window
+* also sit at one phase of the 2 f0 ripple. The decap is taken at its nominal 2.09 nF, 11 % off at
 * the cap corners, so a second pre-run with both levels set takes out what the first one leaves.
 * The pre-runs need only mean values and take a 20 ps step cap.
 set warm_run = "$warm"
-let window = 32 / tone * period
+let cycles = floor(tone / 4 + 0.999)
+let window = cycles * 32 / tone * period
 let till = 11.25n + window
 let last_from = till - 1.25n
 let last_to = till + 1.25n

@@ -18,8 +18,10 @@ if {$first < 0 || $last < $first} {
     error "README.md has no results markers"
 }
 
-set note "Figures from $run, simulated on the schematic (xschem cells and SPICE levels with estimated wire\
-loads, no layout extracted). Worst is the worst value over the corners and samples that the row names."
+set note "Figures from $run. The core (resistor arrays and switch drivers) is its extracted layout, with\
+Magic's capacitance and no wire resistance, and the other blocks are schematics (xschem cells and SPICE\
+levels with estimated wire loads), so the Status column's \"on the schematic\" refers to them. Worst\
+is the worst value over the corners and samples that the row names."
 set block "$begin\n$note\n\n$rows\n$end"
 set text [string replace $text $first [expr {$last + [string length $end] - 1}] $block]
 
