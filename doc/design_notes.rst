@@ -480,22 +480,41 @@ The solver setting was lost at each reset
 The warm-up current was set at tt for every corner
    The common-mode current that brings the buffer to the record's mean load came from a load
    fraction measured at tt. With the resized drivers, which put 4.4 mA of switching current on
-   Vref+, the mixing record drifted 9.4 mV at tt, and on the first cut the slow crossed corner
-   (ss, -40 C, 1.62 V, low passives) had drifted 5.6 mV. The bench now finds the current at its
-   own corner. It takes a first guess from the fraction, runs the whole circuit from the
-   operating point for one cycle of the tone past the first sample (34 ns in mixing mode, 22 ns
-   in baseband), and reads the pass gate's mean. Over a window the load less the operating
-   point's is gm (gate at the operating point less its mean) less the decap's current, where gm
-   is the network's slope over the gate's slope between two operating points. The record
-   window is one cycle of the tone, two cycles of its 2 f0 load ripple, and a second window of
-   three periods before the first sample gives a separate level for the time when the cells
-   already switch in mixing mode but the outputs still hold midscale. Without that second level
-   Vref+ dipped 3 mV in the first 10 ns. With both levels and 8 warm-up periods the record still
-   settled by 0.6 mV over its first 70 ns (drift -0.71 mV at tt and -0.82 mV at the slow crossed
-   corner in mixing mode), so the record keeps 16 warm-up periods. With 16, before the resized
-   drivers were merged (schematic core), the drift was -0.36 mV in baseband at the slow crossed
-   corner and -0.07 mV in mixing mode at ff, 85 C, 1.62 V with high passives, where the first
-   cut drifted 3.2 and 2.5 mV.
+   Vref+ (8.6 mA once the first drawn core's wiring was added), the mixing record drifted 9.4 mV
+   at tt, and on the first cut the slow crossed corner (ss, -40 C, 1.62 V, low passives) had
+   drifted 5.6 mV. The bench now finds the current at its own corner, in two levels: one at the
+   operating point, which sets the loop's state, and one from the first clock edge until the
+   first sample reaches the outputs, while the cells already switch in mixing mode but the
+   outputs still hold midscale.
+
+   Both levels come from a pre-run of the whole circuit from the operating point. Over a window
+   the load less the operating point's is gm times the pass gate's fall less the decap's
+   current, where gm is the network's slope over the gate's slope between two operating points.
+   The decap's mean current is C (V(end) - V(start)) / T with each V averaged over one clock
+   period. The record window is the fewest whole cycles of the 2 f0 load ripple that last 20 ns,
+   and the early window three periods of midscale. Several things went wrong on the way:
+
+   * Without the second level Vref+ dipped 3 mV in the first 10 ns.
+   * The operating points behind the gate's slope ignored the ``.ic`` on the latches and
+     registers, so the gate they gave belonged to another state, and secant steps on them
+     diverged. Every such point is now the start of a 1 ps transient.
+   * A correction of several milliamperes stretched the gate's slope, taken over 1 mA, too far;
+     secant steps on operating points now follow a correction larger than 0.1 mA.
+   * With only the first guess the pre-run's Vref+ fell 46 mV on the first drawn core, where the
+     network's load (which follows Vref+) and the decap's nominal 2.09 nF (11 % off at the cap
+     corners) were both far out. The load is now referred back to the starting Vref+, and a
+     second pre-run with both levels set takes out most of what the first one leaves.
+   * A record window of one 2 f0 cycle (5.3 ns in baseband) sat on the record's onset and set
+     the level 0.04 mA low, which drifted -1.27 mV at tt in baseband.
+
+   About 0.1 mA of load error puts Vref+ 2 mV off within 40 to 80 ns (the loop's fast path with
+   the Miller coupling has a time constant near 37 ns), so the levels must be right to about
+   that. The record keeps 24 warm-up periods, because with 8 the record still settled by 0.6 mV
+   over its first 70 ns. On the drawn core with matched unary switch nodes the drift was -0.46
+   and 0.00 mV in mixing mode and -0.09 and -0.07 mV in baseband at tt and ss_cold
+   (``top_mixing`` and ``top_baseband``, extracted core, before the binary drivers' wiring was
+   scaled). ``make warmup`` compares the figures with a 1 us warm-up.
+
 
 Core layout
 -----------
