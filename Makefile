@@ -95,12 +95,14 @@ convergence: build
 
 # the start against a 1 us warm-up with no pre-run, both modes at tt and ff_hot
 warmup: build
-	$(SIM) top_baseband top_mixing --corner tt,ff_hot --out build/signoff/warmup/short -j 4
+	@status=0; \
+	$(SIM) top_baseband top_mixing --corner tt,ff_hot --out build/signoff/warmup/short -j 4 || status=1; \
 	$(SIM) top_baseband top_mixing --corner tt,ff_hot --at warmup_periods=400 --at prerun=0 \
-	    --out build/signoff/warmup/long -j 4
+	    --out build/signoff/warmup/long -j 4 || status=1; \
 	for corner in tt ff_hot; do \
-	    tclsh scripts/compare_runs.tcl build/signoff/warmup/long build/signoff/warmup/short $$corner 0.3 2 || exit 1; \
-	done
+	    tclsh scripts/compare_runs.tcl build/signoff/warmup/long build/signoff/warmup/short $$corner 0.3 2 || status=1; \
+	done; \
+	exit $$status
 
 # each block's shortest bench, and the whole circuit, once at the crossed corners (not in CI)
 CROSSED_BENCHES := vref_loop vref_startup noise static driver cell_glitch cell_edges top_baseband top_mixing

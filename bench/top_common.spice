@@ -51,6 +51,8 @@ xload outp outn transformer
 .csparam prerun={prerun}
 .csparam tone={tone}
 .csparam period=2.5e-9
+* the decap at this corner, from the kit's MIM density (2 fF/um2 nominal)
+.csparam decap={2.09e-9 * sw_cap_mim_ca / 2e-15}
 iwarm_p 0 outp pwl(0 {iwarm} 1.2n {iwarm} 1.4n {iwarm_run} 10.2n {iwarm_run} 10.4n 0)
 iwarm_n 0 outn pwl(0 {iwarm} 1.2n {iwarm} 1.4n {iwarm_run} 10.2n {iwarm_run} 10.4n 0)
 * midscale everywhere at the operating point: latch A of every cell and the master latch of
@@ -124,9 +126,9 @@ echo "warm-up: rcm $&rcm ohm, network $&network A, target $&target A, first gues
 * mixing mode, four in baseband), because a shorter one sits on the record's own onset. The
 * decap's mean current over a window is C (V(end) - V(start)) / T, each V the mean over one clock
 * period about that time, which takes out the switching ripple; the two ends of the record window
-* also sit at one phase of the 2 f0 ripple. The decap is taken at its nominal 2.09 nF, 11 % off at
-* the cap corners, so a second pre-run with both levels set takes out what the first one leaves.
-* The pre-runs need only mean values and take a 20 ps step cap.
+* also sit at one phase of the 2 f0 ripple. The decap's value follows the cap corner. A second
+* pre-run with both levels set takes out what the first one leaves. The pre-runs need only mean
+* values and take a 20 ps step cap.
 set warm_run = "$warm"
 let cycles = floor(tone / 4 + 0.999)
 let window = cycles * 32 / tone * period
@@ -151,7 +153,7 @@ if prerun > 0
     meas tran vref_early avg v(xdut.vrefp) from=1.25n to=8.75n
     meas tran vref_early_first avg v(xdut.vrefp) from=0 to=2.5n
     meas tran vref_early_last avg v(xdut.vrefp) from=7.5n to=10n
-    let decap_early = 2.09n * (vref_early_last - vref_early_first) / 7.5n
+    let decap_early = decap * (vref_early_last - vref_early_first) / 7.5n
     let shift_early = (gate_early - gate_start) / $gate_slope + decap_early / $load_slope
     let shift_early = shift_early + $network * (vref_early - vref_start) / (vref_start * $load_slope)
 
@@ -159,7 +161,7 @@ if prerun > 0
     meas tran vref_record avg v(xdut.vrefp) from=11.25n to=$till
     meas tran vref_record_first avg v(xdut.vrefp) from=10n to=12.5n
     meas tran vref_record_last avg v(xdut.vrefp) from=$last_from to=$last_to
-    let decap_record = 2.09n * (vref_record_last - vref_record_first) / $window
+    let decap_record = decap * (vref_record_last - vref_record_first) / $window
     let shift_record = (gate_record - gate_start) / $gate_slope + decap_record / $load_slope
     let shift_record = shift_record + $network * (vref_record - vref_start) / (vref_start * $load_slope)
     set shift_early = "$&shift_early"
