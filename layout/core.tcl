@@ -5,16 +5,16 @@
 # A gate load has drain and source on its rail, and dummy is the output of the missing units.
 #   driver device type  W     mult  drain   gate    source
 set driver_devices {
-    w16  M1   pfet  4     1     stage1  q       vdda
-    w16  M2   nfet  2     1     stage1  q       vss
+    w16  M1   pfet  4     2     stage1  q       vdda
+    w16  M2   nfet  2     2     stage1  q       vss
     w16  M3   pfet  1.3   16    stage2  stage1  vdda
     w16  M4   nfet  0.7   16    stage2  stage1  vss
     w16  M5   pfet  6.5   16    gate    stage2  vdda
     w16  M6   nfet  3.25  16    gate    stage2  vss
     w16  M7   pfet  6.5   64    sw      gate    vrefp
     w16  M8   nfet  3.01  16    sw      gate    vss
-    w8   M1   pfet  4     1     stage1  q       vdda
-    w8   M2   nfet  2     1     stage1  q       vss
+    w8   M1   pfet  4     2     stage1  q       vdda
+    w8   M2   nfet  2     2     stage1  q       vss
     w8   M3   pfet  1.3   8     stage2  stage1  vdda
     w8   M4   nfet  0.7   8     stage2  stage1  vss
     w8   M5   pfet  1.3   8     dummy   stage1  vdda
@@ -25,8 +25,8 @@ set driver_devices {
     w8   M10  nfet  3.25  8     gate    stage2  vss
     w8   M11  pfet  6.5   32    sw      gate    vrefp
     w8   M12  nfet  3.01  8     sw      gate    vss
-    w4   M1   pfet  4     1     stage1  q       vdda
-    w4   M2   nfet  2     1     stage1  q       vss
+    w4   M1   pfet  4     2     stage1  q       vdda
+    w4   M2   nfet  2     2     stage1  q       vss
     w4   M3   pfet  1.3   4     stage2  stage1  vdda
     w4   M4   nfet  0.7   4     stage2  stage1  vss
     w4   M5   pfet  1.3   12    dummy   stage1  vdda
@@ -37,8 +37,8 @@ set driver_devices {
     w4   M10  nfet  3.25  4     gate    stage2  vss
     w4   M11  pfet  6.5   16    sw      gate    vrefp
     w4   M12  nfet  3.01  4     sw      gate    vss
-    w2   M1   pfet  4     1     stage1  q       vdda
-    w2   M2   nfet  2     1     stage1  q       vss
+    w2   M1   pfet  4     2     stage1  q       vdda
+    w2   M2   nfet  2     2     stage1  q       vss
     w2   M3   pfet  1.3   2     stage2  stage1  vdda
     w2   M4   nfet  0.7   2     stage2  stage1  vss
     w2   M5   pfet  1.3   14    dummy   stage1  vdda
@@ -49,8 +49,8 @@ set driver_devices {
     w2   M10  nfet  3.25  2     gate    stage2  vss
     w2   M11  pfet  6.5   8     sw      gate    vrefp
     w2   M12  nfet  3.01  2     sw      gate    vss
-    w1   M1   pfet  4     1     stage1  q       vdda
-    w1   M2   nfet  2     1     stage1  q       vss
+    w1   M1   pfet  4     2     stage1  q       vdda
+    w1   M2   nfet  2     2     stage1  q       vss
     w1   M3   pfet  1.3   1     stage2  stage1  vdda
     w1   M4   nfet  0.7   1     stage2  stage1  vss
     w1   M5   pfet  1.3   15    dummy   stage1  vdda

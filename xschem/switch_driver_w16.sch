@@ -11,13 +11,13 @@ C {opin.sym} 300 -400 0 0 {name=p4 lab=swp}
 C {opin.sym} 380 -400 0 0 {name=p5 lab=swn}
 C {iopin.sym} 460 -400 0 0 {name=p6 lab=vdda}
 C {iopin.sym} 540 -400 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M1 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=M1 L=0.15 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 80 -200 0 0 {name=l1 lab=q}
 C {lab_pin.sym} 120 -230 0 1 {name=l2 lab=vdda}
 C {lab_pin.sym} 120 -200 0 1 {name=l3 lab=vdda}
 C {lab_pin.sym} 120 -170 0 1 {name=l4 lab=stage1_p}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 -100 0 0 {name=M2 L=0.15 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 80 -100 0 0 {name=l5 lab=q}
 C {lab_pin.sym} 120 -130 0 1 {name=l6 lab=stage1_p}
@@ -59,8 +59,8 @@ C {lab_pin.sym} 680 -100 0 0 {name=l29 lab=gate_p}
 C {lab_pin.sym} 720 -130 0 1 {name=l30 lab=swp}
 C {lab_pin.sym} 720 -100 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 720 -70 0 1 {name=l32 lab=vss}
-T {4/2: fanout 5
-into stage 2} 60 -40 0 0 0.2 0.2 {}
+T {2 x 4/2: fanout 2.5, half the
+random skew of one} 60 -40 0 0 0.2 0.2 {}
 T {16 x 1.3/0.7:
 one slice a unit} 260 -40 0 0 0.2 0.2 {}
 T {16 x 6.5/3.25:
@@ -71,13 +71,13 @@ pfet 4.5 % of a unit
 at ss, -40 C, low res,
 nfet centred over
 the corners} 660 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=M9 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 200 0 0 {name=M9 L=0.15 W=4 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 80 200 0 0 {name=l33 lab=q_b}
 C {lab_pin.sym} 120 170 0 1 {name=l34 lab=vdda}
 C {lab_pin.sym} 120 200 0 1 {name=l35 lab=vdda}
 C {lab_pin.sym} 120 230 0 1 {name=l36 lab=stage1_n}
-C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M10 L=0.15 W=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 80 300 0 0 {name=l37 lab=q_b}
 C {lab_pin.sym} 120 270 0 1 {name=l38 lab=stage1_n}
