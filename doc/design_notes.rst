@@ -144,7 +144,7 @@ device one finger with ``mult``:
 ==================  ==============  ========  ========================  =============
 Stage               pfet            nfet      Devices in weight N       Net driven
 ==================  ==============  ========  ========================  =============
-1                   4               2         1                         ``stage1_p``
+1                   4               2         2                         ``stage1_p``
 2                   1.3             0.7       N                         ``stage2_p``
 2, missing units    1.3             0.7       16 - N                    ``dummy_p``
 gate loads          6.5             3.25      16 - N, on ``dummy_p``    (none)
@@ -157,9 +157,24 @@ The ``q_b`` chain is the same with ``stage1_n``, ``stage2_n``, ``dummy_n``, ``ga
 the nfet between the switch node and ``vss``. The w16 driver has no missing units and so no
 ``dummy_p`` and ``dummy_n``.
 
-Stage 1 is 4/2 um, twice the first cut's, to keep a fanout of 5 into the 16 slices. It adds
-about 5 fF to ``q``, which slows the cell's clock-to-q by about 5 ps at tt, the same in every
-cell (``cell_glitch``, 133 ps against 128 ps with the first cut's drivers, schematic).
+Stage 1 was 4/2 um, twice the first cut's, to keep a fanout of 5 into the 16 slices. It added
+about 5 fF to ``q``, which slowed the cell's clock-to-q by about 5 ps at tt, the same in every
+cell (``cell_glitch``, 133 ps against 128 ps with the first cut's drivers, schematic). It is now
+two such devices (below), with a fanout of 2.5; ``cell_glitch`` has not been run again since.
+
+Random skew of the unary cells on the drawn core
+   With the transistors merged as ``mult`` and ``m``, so that the kit scales the mismatch of each
+   finger, the three fixed-seed mismatch samples of ``unary_sigma`` at tt read 1.59, 1.53 and
+   1.08 ps against 1.5 ps (``cell_edges``, extracted core, clean-clone run of ``make test``). At
+   ``q`` the same samples read 0.64 to 0.66 ps, so the drivers added about 1.2 ps in quadrature.
+   Their only single device on the path is stage 1, which also has the slowest edge, into 16
+   slices. Doubling stage 1 in all five weights (two 4/2 um devices, so every weight still sees
+   the same load) took the samples to 1.01, 1.11 and 0.80 ps, with ``q`` unchanged at 0.66 to
+   0.69 ps, and at ss_cold from 2.8 to 3.1 ps (schematic core) to 2.05, 2.20 and 1.75 ps
+   (``cell_edges --corner tt,ss_cold``, ``build/signoff/s1``, extracted core). At ss_cold ``q``
+   reads 1.26 to 1.39 ps, so there the cells' own devices now carry the larger part. The layout
+   draws stage 1 as two fingers in the same row; the core still passes DRC and LVS at the same
+   area.
 
 The ``driver`` bench runs all five weights at once, each on its own units into the output pins,
 with the other 14 unary cells held at midscale, the transformer load and 300 fF a pin. Every
