@@ -525,10 +525,21 @@ The warm-up current was set at tt for every corner
    About 0.1 mA of load error puts Vref+ 2 mV off within 40 to 80 ns (the loop's fast path with
    the Miller coupling has a time constant near 37 ns), so the levels must be right to about
    that. The record keeps 24 warm-up periods, because with 8 the record still settled by 0.6 mV
-   over its first 70 ns. On the drawn core with matched unary switch nodes the drift was -0.46
-   and 0.00 mV in mixing mode and -0.09 and -0.07 mV in baseband at tt and ss_cold
-   (``top_mixing`` and ``top_baseband``, extracted core, before the binary drivers' wiring was
-   scaled). ``make warmup`` compares the figures with a 1 us warm-up.
+   over its first 70 ns. ``make warmup`` compares the figures with a 1 us warm-up.
+
+Vref+ drifted past 1 mV at ff_hot in mixing mode on the drawn core
+   In the clean-clone run of ``make test`` on the first drawn core with matched unary switch
+   nodes, ``top_mixing`` at ff_hot drifted -1.14 mV over the record and the measurement refused
+   it. The pre-run took the decap at its nominal 2.09 nF, and ff_hot has the kit's low cap
+   corner, 11 % less. The decap's value now follows the corner's MIM density, which took that
+   run to -0.81 mV. Moving the record window to start at 12.5 ns, clear of the step in the pins'
+   common mode when the early level ends, made it worse (-0.98 mV at ff_hot and -0.54 at tt) and
+   was dropped. With stage 1 of the drivers doubled the drift is -0.34, -0.08 and -0.69 mV in
+   mixing mode and -0.08, -0.05 and -0.14 mV in baseband at tt, ss_cold and ff_hot
+   (``top_mixing`` and ``top_baseband``, ``build/signoff/s1top``, extracted core, before the
+   binary drivers' wiring was scaled). Most of what is left at ff_hot is a slow fall of Vref+
+   through the record, about 0.7 mV over its 160 ns, with the 2 f0 ripple on top: the four-period
+   means at the record's two ends sit an eighth of a ripple cycle apart.
 
 
 Core layout
