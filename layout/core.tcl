@@ -118,6 +118,9 @@ set neck_length 3.0
 set padding {w8 168.0 w4 33.0 w2 0.0 w1 0.0}
 set padding_width 3.8
 
+# Slot in the vss tree over the stage-1 track of each lighter weight, um below the vss strap
+set stage1_slot {w8 0.0 w4 0.0 w2 0.0 w1 0.0}
+
 # Estimated capacitance of a leg where it crosses the output tree of a unit row, aF
 set tree_crossing 125.0
 
@@ -208,15 +211,18 @@ proc read_mag {file} {
     return $layers
 }
 
-# Strip contacts, gate pads, guard ring centre line and well extent of one generated device
-proc device {type width fingers} {
-    set key "$type $width $fingers"
+# Strip contacts, gate pads, guard ring centre line and well extent of one generated device. The
+# generator alternates the gate contacts of several fingers between the two ends, and puts both
+# ends on a single finger unless pads asks for the top or the bottom one alone.
+proc device {type width fingers {pads both}} {
+    set key "$type $width $fingers $pads"
     if {[dict exists $::device_cells $key]} { return [dict get $::device_cells $key] }
+    set ends [dict get {both {1 1} top {1 0} bottom {0 1}} $pads]
     load scratch -silent
     box values 0 0 0 0
     set before [cellname list children scratch]
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch_[dict size $::device_cells] \
-        w $width l $::gate_length nf $fingers m 1
+        w $width l $::gate_length nf $fingers m 1 topc [lindex $ends 0] botc [lindex $ends 1]
     foreach cell [cellname list children scratch] {
         if {$cell ni $before} break
     }
@@ -231,6 +237,7 @@ proc device {type width fingers} {
         set x [expr {($x1 + $x2) / 2.0}]
         if {$y2 - $y1 > 0.3} {
             lappend strips $x
+            set strip_y [expr {($y1 + $y2) / 2.0}]
         } elseif {$y1 > 0} {
             lappend top [list $x [expr {($y1 + $y2) / 2.0}]]
         } else {
@@ -239,7 +246,7 @@ proc device {type width fingers} {
     }
     set well [lindex [dict get $layers [expr {$type eq "pfet" ? "nwell" : "pwell"}]] 0]
     set record [dict create cell $cell width $width fingers $fingers \
-        strips [lsort -real $strips] top $top bottom $bottom \
+        strips [lsort -real $strips] strip_y $strip_y top $top bottom $bottom \
         guard [dict get $layers guard] well $well]
     dict set ::device_cells $key $record
     load core
@@ -464,6 +471,7 @@ proc gate_bars {record x y finger_gates} {
     set strips [dict get $record strips]
     set result [dict create]
     foreach side {top bottom} sign {1 -1} {
+        if {![llength [dict get $record $side]]} continue
         set xs [dict create]
         foreach pad [dict get $record $side] {
             lassign $pad px py
@@ -490,9 +498,10 @@ proc wire_device {record x y source nets bars guard_side finger_gates} {
     set pitch [expr {double($width) / $levels}]
     set bar [expr {min(0.8, $pitch - 0.18)}]
     set result [dict create gates [gate_bars $record $x $y $finger_gates]]
+    set centre [expr {$y + [dict get $record strip_y]}]
     foreach net $bars {
         set i [lsearch $bars $net]
-        set level_y [expr {$y - $width / 2.0 + ($i + 0.5) * $pitch}]
+        set level_y [expr {$centre - $width / 2.0 + ($i + 0.5) * $pitch}]
         set xs {}
         foreach offset [dict get $record strips] strip_net $nets {
             if {$strip_net ne $net} continue
@@ -518,15 +527,17 @@ proc wire_device {record x y source nets bars guard_side finger_gates} {
 }
 
 # A device narrower than escape_width has no room for a metal2 bar per net across its strips.
-# Each strip drops on metal2 below the device instead, to a metal1 bar at the level of its net
-# (levels lists the nets from the device down), and each bar runs on metal1 to its target,
-# a metal3 track or rail. A drop that passes a target would be shorted by its via stack, so
-# the lowest level goes to the net whose target lies among the strips.
-proc wire_escaped {record x y nets levels targets guard_side finger_gates} {
+# Each strip drops on metal2 below the device instead (above it for side 1), to a metal1 bar at
+# the level of its net (levels lists the nets outwards from the device), and each bar runs on
+# metal1 to its target, a metal3 track or rail, or a metal2 wire where the target is given as
+# {x metal2}. A drop that passes a target would be shorted by its via stack, so the outermost
+# level goes to the net whose target lies among the strips. With loop set, the bottom gate bar
+# climbs to the top one beside the device.
+proc wire_escaped {record x y nets levels targets guard_side finger_gates {side -1} {loop 1}} {
     set width [dict get $record width]
     set contact [expr {min(0.52, $width - 0.18)}]
     lassign [dict get $record guard] gx1 gy1 gx2 gy2
-    set top [expr {$y + $gy1 - $::escape_clearance}]
+    set top [expr {$y + ($side < 0 ? $gy1 - $::escape_clearance : $gy2 + $::escape_clearance)}]
     set gates [gate_bars $record $x $y $finger_gates]
     if {[dict size $gates] != 1} { error "a narrow row takes one gate net" }
     set result [dict create gates $gates]
@@ -536,10 +547,10 @@ proc wire_escaped {record x y nets levels targets guard_side finger_gates} {
     foreach offset [dict get $record strips] net $nets {
         set sx [expr {$x + $offset}]
         set level [lsearch $levels $net]
-        set ly [expr {$top - $level * $::escape_pitch}]
+        set ly [expr {$top + $side * $level * $::escape_pitch}]
         centred metal1 $sx $y 0.26 $contact
         cut via1 $sx $y 0.26 [expr {$contact - 0.06}]
-        vwire metal2 $sx $ly [expr {$y + $contact / 2.0}] 0.26
+        vwire metal2 $sx $ly [expr {$y - $side * $contact / 2.0}] 0.26
         via1 $sx $ly
         dict lappend drops $net [list $sx $level]
     }
@@ -555,8 +566,8 @@ proc wire_escaped {record x y nets levels targets guard_side finger_gates} {
     # one bar a level, out to its target
     dict for {net points} $drops {
         set level [lsearch $levels $net]
-        set ly [expr {$top - $level * $::escape_pitch}]
-        set tx [dict get $targets $net]
+        set ly [expr {$top + $side * $level * $::escape_pitch}]
+        lassign [dict get $targets $net] tx layer
         foreach point [dict values $drops] {
             foreach drop $point {
                 lassign $drop sx other
@@ -575,9 +586,10 @@ proc wire_escaped {record x y nets levels targets guard_side finger_gates} {
         }
         hwire metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}] [expr {[tcl::mathfunc::max {*}$xs] + 0.16}] $ly 0.32
         via1 $tx $ly
-        via2 $tx $ly
+        if {$layer ne "metal2"} { via2 $tx $ly }
         dict set result $net $ly
     }
+    if {!$loop} { return $result }
 
     # bottom gate bar up to the top one beside the device, away from the guard tie
     set cx [expr {$x - $guard_side * (max(abs($gx1), abs($gx2)) + 0.55)}]
@@ -624,15 +636,21 @@ proc bar_up {bar x top} {
 }
 
 # Rows of the chain, bottom to top, each of one or more generated devices; members are in
-# the order of the stage's inputs
+# the order of the stage's inputs. A lighter weight draws its units apart in the stage-3 rows
+# (draw_units), so its stage-2 rows hold the slices of the missing units alone, and their gate
+# loads move up to the switch rows.
 proc chain_rows {weight} {
     set rows {}
     foreach stage $::stages {
         lassign $stage inputs output
+        if {$weight ne "w16"} {
+            set inputs [dict get {stage1 q stage2 stage1 gate {} sw dummy} $output]
+        }
         foreach type {nfet pfet} {
             set members {}
             foreach input $inputs {
                 foreach {driver name t width mult drain gate source} $::driver_devices {
+                    if {$weight ne "w16" && $drain in {stage2 gate sw}} continue
                     if {$driver eq $weight && $t eq $type && $gate eq $input} {
                         lappend members [list $name $width $mult $drain $source $gate]
                     }
@@ -673,10 +691,14 @@ proc row_plan {} {
         set i 0
         foreach row [chain_rows $weight] {
             lassign $row inputs output type members
+            if {$i >= [llength $heights]} { lappend heights 0 }
+            if {![llength $members] || ($weight ne "w16" && $output eq "sw")} {
+                incr i
+                continue
+            }
             lassign [row_split $members] rows fingers
             lassign [row_shape $type [lindex $members 0 1] $fingers] height below
             if {$below > 0 && $rows > 1} { error "a narrow row must fit one device" }
-            if {$i >= [llength $heights]} { lappend heights 0 }
             lset heights $i [expr {max([lindex $heights $i], $rows * $height + $below)}]
             incr i
         }
@@ -703,6 +725,10 @@ proc draw_chain {slice weight x d side} {
     set row_index 0
     foreach row [chain_rows $weight] {
         lassign $row inputs output type members
+        if {![llength $members]} {
+            incr row_index
+            continue
+        }
         set in_x [dict get $track [lindex $inputs 0]]
         if {![dict exists $track $output]} {
             dict set track $output [expr {$in_x == $track_a ? $track_b : $track_a}]
@@ -734,8 +760,12 @@ proc draw_chain {slice weight x d side} {
             if {$net ni $bars} { lappend bars $net }
         }
         set guard [expr {$source eq "vdda" ? $d : -$d}]
+        set row_height [lindex $::row_heights $row_index]
         for {set r 0} {$r < $rows} {incr r} {
             set y [expr {$base + ($r + 0.5) * $height}]
+            if {$height > $row_height} {
+                set y [expr {[lindex $::row_bottoms $row_index] + $row_height / 2.0}]
+            }
             set first_finger [expr {$r * $fingers}]
             set last_finger [expr {($r + 1) * $fingers - 1}]
             set nets [strip_nets $source $parity [lrange $finger_nets $first_finger $last_finger]]
@@ -774,7 +804,7 @@ proc draw_chain {slice weight x d side} {
                 if {$net ne $source} {
                     bar_to $bar [dict get $track $net]
                     dict lappend tracks $net [lindex $bar 2]
-                } elseif {$output eq $last} {
+                } elseif {$output eq $last && $source ne "vdda"} {
                     set strap [expr {$source eq "vrefp" ? "metal5" : "metal4"}]
                     bar_up $bar [expr {$x - $d * 3.5}] $strap
                     bar_up $bar [expr {$x + $d * 3.0}] $strap
@@ -802,13 +832,258 @@ proc draw_chain {slice weight x d side} {
             dict set ::switch_low $weight [lindex $ys 0]
             hwire metal3 $tx $x [expr {$::chain_top + $width / 2.0}] $width
             label_at xslice${slice}_$sw metal3 $x [expr {$::chain_top + 1.0}]
+        } elseif {$net eq "dummy" && $weight ne "w16"} {
+            # from the slices up to the gate loads, on metal2 past the units
+            set low [expr {[lindex $::row_bottoms 4] - 0.4}]
+            set high [expr {[lindex $::row_bottoms 6] - 0.4}]
+            vwire metal3 $tx [expr {[lindex $ys 0] - 0.2}] $low 0.4
+            vwire metal2 $tx $low $high 0.3
+            vwire metal3 $tx $high [expr {[lindex $ys end] + 0.2}] 0.4
+            via2 $tx $low
+            via2 $tx $high
+            label_at xslice${slice}_xdriver_$net$suffix metal3 $tx [lindex $ys 0]
         } else {
             vwire metal3 $tx [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.4
+            label_at xslice${slice}_xdriver_$net$suffix metal3 $tx [lindex $ys 0]
         }
+    }
+    if {$weight ne "w16"} {
+        draw_units $slice $weight $x $d $side [dict get $track stage1] \
+            [lindex [lsort -real [dict get $tracks stage1]] end]
     }
 }
 
+proc half_width {record} {
+    lassign [dict get $record well] x1 y1 x2 y2
+    return [expr {max(-$x1, $x2)}]
+}
 
+# One narrow finger with a single gate contact: a via on the middle of each strip, the drain
+# strip on the side given by toward, and the guard ring tied beside the source strip. Returns
+# the drain strip, the guard tie and the height of the vias.
+proc wire_single {record x y toward} {
+    set yc [expr {$y + [dict get $record strip_y]}]
+    set contact [expr {min(0.52, [dict get $record width] - 0.18)}]
+    lassign [dict get $record strips] left right
+    set drain [expr {$x + ($toward < 0 ? $left : $right)}]
+    set source [expr {$x + ($toward < 0 ? $right : $left)}]
+    foreach sx [list $drain $source] {
+        centred metal1 $sx $yc 0.26 $contact
+        cut via1 $sx $yc 0.26 [expr {$contact - 0.06}]
+        centred metal2 $sx $yc 0.26 $contact
+    }
+    lassign [dict get $record guard] gx1 gy1 gx2 gy2
+    set gx [expr {$x + ($toward < 0 ? $gx2 : $gx1)}]
+    cut viali $gx $yc 0.17 0.17
+    centred metal1 $gx $yc 0.32 0.32
+    via1 $gx $yc
+    hwire metal2 $source $gx $yc 0.26
+    return [list $drain $gx $yc]
+}
+
+# Two narrow fingers on one drain strip: a via on the middle of the drain strip, whose stub
+# leaves towards g, a via on the middle of the source strip on the other side, and a via just
+# beyond the end of the source strip on the g side that its finger's gate contact leaves free.
+# Returns the drain via and the two source vias.
+proc wire_pair {record x y g} {
+    set yc [expr {$y + [dict get $record strip_y]}]
+    set width [dict get $record width]
+    set contact [expr {min(0.52, $width - 0.18)}]
+    lassign [dict get $record strips] left drain right
+    set near [expr {$g > 0 ? $left : $right}]
+    set far [expr {$g > 0 ? $right : $left}]
+    foreach sx [list $drain $near] {
+        centred metal1 [expr {$x + $sx}] $yc 0.26 $contact
+        cut via1 [expr {$x + $sx}] $yc 0.26 [expr {$contact - 0.06}]
+        centred metal2 [expr {$x + $sx}] $yc 0.26 $contact
+    }
+    set end 1
+    foreach pad [dict get $record top] {
+        if {abs([lindex $pad 0] - $far) < 0.4} { set end -1 }
+    }
+    set ey [expr {$yc + $end * (($width - 0.12) / 2.0 + 0.3)}]
+    vwire metal1 [expr {$x + $far}] $yc $ey 0.23
+    via1 [expr {$x + $far}] $ey
+    return [list [list [expr {$x + $drain}] $yc] [list [expr {$x + $near}] $yc] [list [expr {$x + $far}] $ey]]
+}
+
+# Gate bars over to a metal2 link at x, or with stack set up to a metal3 track; returns the
+# heights of the taps
+proc bars_to_link {bars x {stack 0}} {
+    set ys {}
+    foreach bar $bars {
+        lassign $bar x1 x2 y
+        hwire metal1 [expr {min($x1, $x) - 0.145}] [expr {max($x2, $x) + 0.145}] $y 0.32
+        via1 $x $y
+        if {$stack} { via2 $x $y }
+        lappend ys $y
+    }
+    return $ys
+}
+
+# Units of a lighter weight. Stage 2, stage 3 and the switch of its units stand side by side in
+# the stage-3 rows, nfets below and pfets above: stage 2 beside the stage-1 track, stage 3 next
+# and the switch outermost, towards the column's vss side. Each stage reaches the next across
+# the strip on a short metal2 link, as a unary slice reaches its own over a sixteenth of its
+# tracks, and a single finger takes its gate contact on the side that faces the other row.
+# The switch node climbs from the switch to the top of the chain, where the extra length costs
+# the least, since the switch node is the net whose edge moves least for a given load.
+proc draw_units {slice weight x d side s1_x s1_top} {
+    set n [string range $weight 1 end]
+    set suffix _$side
+    set g [expr {-$d}]
+    set b5 [lindex $::row_bottoms 4]
+    set t5 [expr {$b5 + [lindex $::row_heights 4]}]
+    set b6 [lindex $::row_bottoms 5]
+    set lower [expr {$n == 1 ? "top" : "both"}]
+    set upper [expr {$n == 1 ? "bottom" : "both"}]
+    set swn [device nfet 3.01 $n $lower]
+    set swp [device pfet 6.5 [expr {4 * $n}] both]
+    set s3n [device nfet 3.25 $n $lower]
+    set s3p [device pfet 6.5 $n $upper]
+    set s2n [device nfet 0.7 $n $lower]
+    set s2p [device pfet 1.3 $n $upper]
+
+    # across the strip from the stage-1 track: stage 2, its link, stage 3, the gate link and
+    # the switch. The wells of stages 2 and 3 abut, with the link on their common edge, and
+    # stage 3 keeps the nwell spacing from the switch, whose well is on vrefp.
+    set s2_half [expr {max([half_width $s2n], [half_width $s2p])}]
+    set s2_x [expr {$s1_x + $g * (0.5 + $s2_half)}]
+    set s2_link [expr {$s2_x + $g * $s2_half}]
+    set s3_half [expr {max([half_width $s3n], [half_width $s3p])}]
+    set s3_x [expr {$s2_link + $g * $s3_half}]
+    set gate_x [expr {$s3_x + $g * ($s3_half + 0.675)}]
+    set sw_half [expr {max([half_width $swn], [half_width $swp])}]
+    set sw_x [expr {$gate_x + $g * (0.675 + $sw_half)}]
+    set sw_track [expr {$sw_x - $g * 1.0}]
+    set vdda_line [expr {$x + $d * $::column_pitch / 2.0}]
+
+    # nfets against the top of their row, pfets against the bottom of theirs
+    foreach name {swn s3n s2n} {
+        set ${name}_y [expr {$t5 - [lindex [dict get [set $name] well] 3]}]
+    }
+    foreach name {swp s3p s2p} {
+        set ${name}_y [expr {$b6 - [lindex [dict get [set $name] well] 1]}]
+    }
+
+    set gate_taps {}
+    set s2_taps {}
+    set s1_taps {}
+    set sw_taps {}
+
+    # switch: drains to the switch node track, gates to the gate link; sources up to the vss
+    # strap, and up a riser to the Vref+ strap over the switch rows
+    foreach record [list $swn $swp] y [list $swn_y $swp_y] source {vss vrefp} name {M12 M11} {
+        set fingers [dict get $record fingers]
+        place $record xslice${slice}_$name$suffix $sw_x $y
+        set nets [strip_nets $source 0 [lrepeat $fingers sw]]
+        set wiring [wire_device $record $sw_x $y $source $nets [list $source sw] $g \
+            [lrepeat $fingers gate]]
+        bar_to [dict get $wiring sw] $sw_track
+        lappend sw_taps [lindex [dict get $wiring sw] 2]
+        lassign [dict get $wiring $source] bx1 bx2 by
+        set stack [expr {$g > 0 ? $bx2 : $bx1}]
+        if {$source eq "vss"} {
+            bar_up [dict get $wiring vss] $stack metal4
+        } else {
+            set riser_y [expr {[lindex $::row_bottoms end] + 1.2}]
+            bar_to [dict get $wiring vrefp] $stack
+            vwire metal3 $stack $by $riser_y 1.0
+            via3 $stack $riser_y
+            via4 $stack $riser_y
+        }
+        lappend gate_taps {*}[bars_to_link [dict get [dict get $wiring gates] gate] $gate_x]
+    }
+
+    # stage 3: drains to the gate link, gates to the stage-2 link, sources to vss and vdda
+    foreach record [list $s3n $s3p] y [list $s3n_y $s3p_y] source {vss vdda} name {M10 M9} {
+        set fingers [dict get $record fingers]
+        place $record xslice${slice}_$name$suffix $s3_x $y
+        set nets [strip_nets $source 0 [lrepeat $fingers gate]]
+        set bars [expr {$source eq "vss" ? [list vss gate] : [list gate vdda]}]
+        set wiring [wire_device $record $s3_x $y $source $nets $bars $g [lrepeat $fingers stage2]]
+        lassign [dict get $wiring gate] bx1 bx2 by
+        hwire metal2 [expr {min($bx1, $gate_x) - 0.16}] [expr {max($bx2, $gate_x) + 0.16}] $by 0.3
+        lappend gate_taps $by
+        lappend s2_taps {*}[bars_to_link [dict get [dict get $wiring gates] stage2] $s2_link]
+        if {$source eq "vss"} {
+            bar_up [dict get $wiring vss] $s3_x metal4
+        } else {
+            # over the stage-2 link on metal3 to the column's vdda line
+            lassign [dict get $wiring vdda] vx1 vx2 vdda_y
+            bar_to [dict get $wiring vdda] $s3_x
+            hwire metal3 $s3_x $vdda_line $vdda_y 0.5
+        }
+    }
+
+    # stage 2: drains to the stage-2 link, gates to the stage-1 track
+    set source_x [expr {$s1_x - $g * 0.8}]
+    foreach record [list $s2n $s2p] y [list $s2n_y $s2p_y] source {vss vdda} name {M4 M3} \
+            outward {-1 1} {
+        set fingers [dict get $record fingers]
+        place $record xslice${slice}_$name$suffix $s2_x $y
+        if {$fingers == 1} {
+            lassign [wire_single $record $s2_x $y $g] drain tie yc
+            hwire metal2 $drain $s2_link $yc 0.26
+            lappend s2_taps $yc
+            via2 $tie $yc
+            if {$source eq "vss"} {
+                via3 $tie $yc
+            } else {
+                vwire metal3 $tie $yc $vdda_y 0.5
+            }
+            set gates [gate_bars $record $s2_x $y {stage1}]
+        } elseif {$fingers == 2} {
+            lassign [wire_pair $record $s2_x $y $g] drain near far
+            lassign $drain dx dy
+            hwire metal2 $dx $s2_link $dy 0.26
+            lappend s2_taps $dy
+            foreach point [list $near $far] {
+                lassign $point px py
+                via2 $px $py
+                if {$source eq "vss"} {
+                    via3 $px $py
+                } else {
+                    vwire metal3 $px $py $vdda_y 0.5
+                }
+            }
+            set gates [gate_bars $record $s2_x $y {stage1 stage1}]
+        } else {
+            set nets [strip_nets $source 0 [lrepeat $fingers stage2]]
+            set targets [dict create $source $source_x stage2 [list $s2_link metal2]]
+            set wiring [wire_escaped $record $s2_x $y $nets [list $source {} stage2] $targets $g \
+                [lrepeat $fingers stage1] $outward 0]
+            lappend s2_taps [dict get $wiring stage2]
+            set level [dict get $wiring $source]
+            if {$source eq "vss"} {
+                via3 $source_x $level
+            } else {
+                vwire metal3 $source_x $level $vdda_y 0.5
+            }
+            set gates [dict get $wiring gates]
+        }
+        lappend s1_taps {*}[bars_to_link [dict get $gates stage1] $s1_x]
+    }
+
+    # links, and stage 1 on from the top of its track to the stage-2 gates
+    foreach link [list $gate_x $s2_link] taps [list $gate_taps $s2_taps] net {gate stage2} {
+        set taps [lsort -real $taps]
+        vwire metal2 $link [expr {[lindex $taps 0] - 0.16}] [expr {[lindex $taps end] + 0.16}] 0.2
+        label_at xslice${slice}_xdriver_$net$suffix metal2 $link [lindex $taps 0]
+    }
+    set s1_taps [lsort -real $s1_taps]
+    vwire metal2 $s1_x $s1_top [expr {[lindex $s1_taps end] + 0.16}] 0.2
+    dict set ::stage1_top $slice$side [lindex $s1_taps end]
+
+    # switch node: up its own track to the top of the chain and over to the column centre
+    set sw_taps [lsort -real $sw_taps]
+    set width [dict get $::switch_track $weight]
+    vwire metal3 $sw_track [expr {[lindex $sw_taps 0] - 0.4}] [expr {$::chain_top + $width}] $width
+    dict set ::switch_low $weight [lindex $sw_taps 0]
+    dict set ::switch_x $slice$side $sw_track
+    hwire metal3 $sw_track $x [expr {$::chain_top + $width / 2.0}] $width
+    label_at xslice${slice}_sw$side metal3 $x [expr {$::chain_top + 1.0}]
+}
 
 # Vref+ and vss: a tree from the pin at the centre to feeds spread evenly along a strap, one
 # level for each entry of heights. Every level is a band across the whole row, cut into one
@@ -1081,19 +1356,29 @@ set vdda_y [expr {$swn_top + 0.2 - $m4_stack + 1.5}]
 set vss_pre_y [expr {$vdda_y + 3.5}]
 set line_top [expr {[lindex $row_bottoms [expr {$swn_index - 1}]] + [lindex $row_heights [expr {$swn_index - 1}]]}]
 set lines [dict create]
+set line_tops [dict create]
 foreach chain $chains {
-    lassign $chain x d
+    lassign $chain x d slice
     foreach net {vss vdda} sign {-1 1} {
         set lx [format %.3f [expr {$x + $sign * $d * $column_pitch / 2.0}]]
         if {[dict exists $lines $lx] && [dict get $lines $lx] ne $net} {
             error "supply lines of vss and vdda meet at x = $lx"
         }
         dict set lines $lx $net
+
+        # a lighter weight has its units on the vss side in the stage-3 rows, and its gate
+        # loads on the vdda line in the switch rows
+        set top $line_top
+        if {$slice >= 15} {
+            set top [expr {$net eq "vss" ? [lindex $row_bottoms 4] - 0.8 : [lindex $row_bottoms 7] + 6.0}]
+        }
+        if {[dict exists $line_tops $lx]} { set top [expr {max($top, [dict get $line_tops $lx])}] }
+        dict set line_tops $lx $top
     }
 }
 dict for {x net} $lines {
     set strap_y [expr {$net eq "vss" ? $vss_pre_y : $vdda_y}]
-    vwire metal3 $x [expr {min($strap_y - 1.5, $stage_y0)}] $line_top 1.0
+    vwire metal3 $x [expr {min($strap_y - 1.5, $stage_y0)}] [dict get $line_tops $x] 1.0
     via3 $x $strap_y 0.8 2.4
 }
 set free [lsort -real [concat 0.0 [dict keys $lines]]]
@@ -1112,26 +1397,30 @@ set vrefp_tree [feed_tree metal5 [expr {$swp_top + 0.5 - $vrefp_strap}] [expr {$
 set vss_tree [feed_tree metal4 [expr {$swn_top + 0.2 - $vss_strap}] [expr {$swn_top + 0.2}] \
     $row_x0 $row_x1 vss $vss_levels $free]
 
-# The switch node of w2 and w1 climbs past the empty pfet rows of its chain under the Vref+
-# strap, which a slot keeps off it; w1 would otherwise miss its weight's share.
+# Stage 1 of a lighter weight goes on past its slices to the units. A slot in the vss strap over
+# that branch keeps it light, and goes on down the stage-1 track into the vss tree as far as
+# its weight needs (stage1_slot, um) to bring the net back to the unary chain's.
+foreach chain $chains {
+    lassign $chain x d slice
+    if {$slice < 15} continue
+    set weight [lindex $slice_weights $slice]
+    set top [dict get $stage1_top $slice[expr {$x < 0 ? "p" : "n"}]]
+    set bottom [expr {$swn_top + 0.2 - $vss_strap - 0.05 - [dict get $stage1_slot $weight]}]
+    box values [u [expr {$x + $d - 0.5}]] [u $bottom] [u [expr {$x + $d + 0.5}]] [u [expr {$top + 0.5}]]
+    erase metal4
+}
+
+# The switch node of w2 and w1 climbs past the switch rows of its chain under the Vref+ strap,
+# which a slot keeps off it, since those two nodes can spare the least.
 foreach chain $chains {
     lassign $chain x d slice
     if {$slice < 17} continue
-    set tx [expr {$x - $d * 1.0}]
+    set tx [dict get $switch_x $slice[expr {$x < 0 ? "p" : "n"}]]
     box values [u [expr {$tx - 0.8}]] [u [expr {$swp_top + 0.5 - $vrefp_strap + 1.6}]] \
         [u [expr {$tx + 0.8}]] [u [expr {$swp_top - 1.1}]]
     erase metal5
 }
 
-# The vss strap keeps off the stage tracks of the binary drivers in the same way, since a
-# lighter weight shares them among fewer slices
-foreach chain $chains {
-    lassign $chain x d slice
-    if {$slice < 15} continue
-    box values [u [expr {$x - 1.6}]] [u [expr {$swn_top + 0.2 - $vss_strap + 0.5}]] \
-        [u [expr {$x + 1.6}]] [u [expr {$swn_top - 0.3}]]
-    erase metal4
-}
 vwire metal4 [dict get $vss_tree root] $vss_pre_y [dict get $vss_tree pin_y] 6.0
 
 # dummy rings down to the vss strap, beside the roots of the feeds
@@ -1167,6 +1456,7 @@ select top cell
 lassign [box values] bx1 by1 bx2 by2
 set area [format "%.1f um x %.1f um" [expr {($bx2 - $bx1) / 200.0}] [expr {($by2 - $by1) / 200.0}]]
 puts "core area: $area"
+puts "DEBUG rows: $row_bottoms heights $row_heights chain_top $chain_top swn_top $swn_top stage_y0 $stage_y0"
 save core
 
 
