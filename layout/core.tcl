@@ -115,11 +115,8 @@ set neck_length 3.0
 
 # Matching wire of the binary nodes on metal1, length in um, trimmed against Magic's
 # extraction so that each node is its weight over 16 of a unary node
-set padding {w8 168.0 w4 33.0 w2 0.0 w1 0.0}
+set padding {w8 140.0 w4 22.0 w2 0.0 w1 0.0}
 set padding_width 3.8
-
-# Slot in the vss tree over the stage-1 track of each lighter weight, um below the vss strap
-set stage1_slot {w8 0.0 w4 0.0 w2 0.0 w1 0.0}
 
 # Estimated capacitance of a leg where it crosses the output tree of a unit row, aF
 set tree_crossing 125.0
@@ -1068,11 +1065,11 @@ proc draw_units {slice weight x d side s1_x s1_top} {
     # links, and stage 1 on from the top of its track to the stage-2 gates
     foreach link [list $gate_x $s2_link] taps [list $gate_taps $s2_taps] net {gate stage2} {
         set taps [lsort -real $taps]
-        vwire metal2 $link [expr {[lindex $taps 0] - 0.16}] [expr {[lindex $taps end] + 0.16}] 0.2
+        vwire metal2 $link [expr {[lindex $taps 0] - 0.16}] [expr {[lindex $taps end] + 0.16}] 0.14
         label_at xslice${slice}_xdriver_$net$suffix metal2 $link [lindex $taps 0]
     }
     set s1_taps [lsort -real $s1_taps]
-    vwire metal2 $s1_x $s1_top [expr {[lindex $s1_taps end] + 0.16}] 0.2
+    vwire metal2 $s1_x $s1_top [expr {[lindex $s1_taps end] + 0.16}] 0.14
     dict set ::stage1_top $slice$side [lindex $s1_taps end]
 
     # switch node: up its own track to the top of the chain and over to the column centre
@@ -1081,6 +1078,8 @@ proc draw_units {slice weight x d side s1_x s1_top} {
     vwire metal3 $sw_track [expr {[lindex $sw_taps 0] - 0.4}] [expr {$::chain_top + $width}] $width
     dict set ::switch_low $weight [lindex $sw_taps 0]
     dict set ::switch_x $slice$side $sw_track
+    dict set ::unit_slot $slice$side [list [expr {$sw_track + $g * 0.6}] [expr {$gate_x - $g * 0.5}] \
+        [expr {$b5 - 0.5}]]
     hwire metal3 $sw_track $x [expr {$::chain_top + $width / 2.0}] $width
     label_at xslice${slice}_sw$side metal3 $x [expr {$::chain_top + 1.0}]
 }
@@ -1397,15 +1396,13 @@ set vrefp_tree [feed_tree metal5 [expr {$swp_top + 0.5 - $vrefp_strap}] [expr {$
 set vss_tree [feed_tree metal4 [expr {$swn_top + 0.2 - $vss_strap}] [expr {$swn_top + 0.2}] \
     $row_x0 $row_x1 vss $vss_levels $free]
 
-# Stage 1 of a lighter weight goes on past its slices to the units. A slot in the vss strap over
-# that branch keeps it light, and goes on down the stage-1 track into the vss tree as far as
-# its weight needs (stage1_slot, um) to bring the net back to the unary chain's.
+# Stage 1 of a lighter weight goes on past its slices to the units, under a slot in the vss
+# strap that keeps the branch light
 foreach chain $chains {
     lassign $chain x d slice
     if {$slice < 15} continue
-    set weight [lindex $slice_weights $slice]
     set top [dict get $stage1_top $slice[expr {$x < 0 ? "p" : "n"}]]
-    set bottom [expr {$swn_top + 0.2 - $vss_strap - 0.05 - [dict get $stage1_slot $weight]}]
+    set bottom [expr {$swn_top + 0.2 - $vss_strap - 0.05}]
     box values [u [expr {$x + $d - 0.5}]] [u $bottom] [u [expr {$x + $d + 0.5}]] [u [expr {$top + 0.5}]]
     erase metal4
 }
@@ -1419,6 +1416,16 @@ foreach chain $chains {
     box values [u [expr {$tx - 0.8}]] [u [expr {$swp_top + 0.5 - $vrefp_strap + 1.6}]] \
         [u [expr {$tx + 0.8}]] [u [expr {$swp_top - 1.1}]]
     erase metal5
+}
+
+# The switch node and the gate of w2 and w1 run under the vss strap beside their units, which
+# a slot keeps off them
+foreach chain $chains {
+    lassign $chain x d slice
+    if {$slice < 17} continue
+    lassign [dict get $unit_slot $slice[expr {$x < 0 ? "p" : "n"}]] ux1 ux2 uy
+    box values [u [expr {min($ux1, $ux2)}]] [u $uy] [u [expr {max($ux1, $ux2)}]] [u [expr {$swn_top + 0.5}]]
+    erase metal4
 }
 
 vwire metal4 [dict get $vss_tree root] $vss_pre_y [dict get $vss_tree pin_y] 6.0
@@ -1456,7 +1463,6 @@ select top cell
 lassign [box values] bx1 by1 bx2 by2
 set area [format "%.1f um x %.1f um" [expr {($bx2 - $bx1) / 200.0}] [expr {($by2 - $by1) / 200.0}]]
 puts "core area: $area"
-puts "DEBUG rows: $row_bottoms heights $row_heights chain_top $chain_top swn_top $swn_top stage_y0 $stage_y0"
 save core
 
 
