@@ -118,6 +118,11 @@ set neck_length 3.0
 set padding {w8 140.0 w4 22.0 w2 0.0 w1 0.0}
 set padding_width 3.8
 
+# Length of the q input that runs on narrow metal2 below the stage rows, um. A lighter weight's
+# units carry more wiring and diffusion per unit than a unary slice, and a lighter q brings
+# their edges back to the unary cells'. Trimmed against cell_edges on the extracted core.
+set q_drop {w16 0.0 w8 25.0 w4 30.0 w2 30.0 w1 30.0}
+
 # Estimated capacitance of a leg where it crosses the output tree of a unit row, aF
 set tree_crossing 125.0
 
@@ -210,16 +215,19 @@ proc read_mag {file} {
 
 # Strip contacts, gate pads, guard ring centre line and well extent of one generated device. The
 # generator alternates the gate contacts of several fingers between the two ends, and puts both
-# ends on a single finger unless pads asks for the top or the bottom one alone.
-proc device {type width fingers {pads both}} {
-    set key "$type $width $fingers $pads"
+# ends on a single finger unless pads asks for the top or the bottom one alone. vias gives the
+# share of its length that the generator's source and drain strip (right and left on a single
+# finger) cover with metal1, at their centre.
+proc device {type width fingers {pads both} {vias {100 100}}} {
+    set key "$type $width $fingers $pads $vias"
     if {[dict exists $::device_cells $key]} { return [dict get $::device_cells $key] }
     set ends [dict get {both {1 1} top {1 0} bottom {0 1}} $pads]
     load scratch -silent
     box values 0 0 0 0
     set before [cellname list children scratch]
     magic::gencell sky130::sky130_fd_pr__${type}_01v8 scratch_[dict size $::device_cells] \
-        w $width l $::gate_length nf $fingers m 1 topc [lindex $ends 0] botc [lindex $ends 1]
+        w $width l $::gate_length nf $fingers m 1 topc [lindex $ends 0] botc [lindex $ends 1] \
+        viasrc [lindex $vias 0] viadrn [lindex $vias 1]
     foreach cell [cellname list children scratch] {
         if {$cell ni $before} break
     }
@@ -229,13 +237,20 @@ proc device {type width fingers {pads both}} {
     set strips {}
     set top {}
     set bottom {}
+    foreach r [dict get $layers [string index $type 0]diffc] {
+        lassign $r x1 y1 x2 y2
+        lappend strips [expr {($x1 + $x2) / 2.0}]
+        set strip_y [expr {($y1 + $y2) / 2.0}]
+    }
     foreach r [dict get $layers viali] {
         lassign $r x1 y1 x2 y2
         set x [expr {($x1 + $x2) / 2.0}]
-        if {$y2 - $y1 > 0.3} {
-            lappend strips $x
-            set strip_y [expr {($y1 + $y2) / 2.0}]
-        } elseif {$y1 > 0} {
+        set on_strip 0
+        foreach sx $strips {
+            if {abs($sx - $x) < 0.1} { set on_strip 1 }
+        }
+        if {$on_strip} continue
+        if {$y1 > 0} {
             lappend top [list $x [expr {($y1 + $y2) / 2.0}]]
         } else {
             lappend bottom [list $x [expr {($y1 + $y2) / 2.0}]]
@@ -819,7 +834,18 @@ proc draw_chain {slice weight x d side} {
         set tx [dict get $track $net]
         set ys [lsort -real $ys]
         if {$net eq $first} {
-            vwire metal3 $tx $::driver_y0 [lindex $ys end] 0.4
+            set drop [dict get $::q_drop $weight]
+            if {$drop > 0} {
+                set y1 [expr {$::driver_y0 + 0.7}]
+                set y2 [expr {$y1 + $drop}]
+                vwire metal3 $tx $::driver_y0 [expr {$y1 + 0.3}] 0.4
+                via2 $tx $y1
+                vwire metal2 $tx $y1 $y2 0.14
+                via2 $tx $y2
+                vwire metal3 $tx [expr {$y2 - 0.3}] [lindex $ys end] 0.4
+            } else {
+                vwire metal3 $tx $::driver_y0 [lindex $ys end] 0.4
+            }
             set pin [expr {$side eq "p" ? "q$slice" : "qb$slice"}]
             label_at $pin metal3 $tx [expr {$::driver_y0 + 0.3}]
             lappend ::pins $pin [list metal3 $tx [expr {$::driver_y0 + 0.3}]]
@@ -878,6 +904,25 @@ proc wire_single {record x y toward} {
     return [list $drain $gx $yc]
 }
 
+# A single-finger unit whose drain strip carries metal1 only at its centre: the device for a
+# drain towards toward, and its source taken up to metal3 (and metal4 for vss) on its own strip
+# above the centre, clear of the drain stub
+proc unit_device {type width pads toward} {
+    set vias [expr {$toward < 0 ? {100 20} : {20 100}}]
+    return [device $type $width 1 $pads $vias]
+}
+
+proc wire_unit {record x y toward source} {
+    lassign [wire_single $record $x $y $toward] drain tie yc
+    lassign [dict get $record strips] left right
+    set sx [expr {$x + ($toward < 0 ? $right : $left)}]
+    set sy [expr {$yc + 0.6}]
+    via1 $sx $sy
+    via2 $sx $sy
+    if {$source eq "vss"} { via3 $sx $sy }
+    return [list $drain $yc $sx $sy]
+}
+
 # Two narrow fingers on one drain strip: a via on the middle of the drain strip, whose stub
 # leaves towards g, a via on the middle of the source strip on the other side, and a via just
 # beyond the end of the source strip on the g side that its finger's gate contact leaves free.
@@ -934,12 +979,19 @@ proc draw_units {slice weight x d side s1_x s1_top} {
     set b6 [lindex $::row_bottoms 5]
     set lower [expr {$n == 1 ? "top" : "both"}]
     set upper [expr {$n == 1 ? "bottom" : "both"}]
-    set swn [device nfet 3.01 $n $lower]
+    set swn [expr {$n == 1 ? [unit_device nfet 3.01 top [expr {-$g}]] : [device nfet 3.01 $n $lower]}]
     set swp [device pfet 6.5 [expr {4 * $n}] both]
-    set s3n [device nfet 3.25 $n $lower]
-    set s3p [device pfet 6.5 $n $upper]
-    set s2n [device nfet 0.7 $n $lower]
-    set s2p [device pfet 1.3 $n $upper]
+    if {$n == 1} {
+        set s3n [unit_device nfet 3.25 top $g]
+        set s3p [unit_device pfet 6.5 bottom $g]
+        set s2n [unit_device nfet 0.7 top $g]
+        set s2p [unit_device pfet 1.3 bottom $g]
+    } else {
+        set s3n [device nfet 3.25 $n $lower]
+        set s3p [device pfet 6.5 $n $upper]
+        set s2n [device nfet 0.7 $n $lower]
+        set s2p [device pfet 1.3 $n $upper]
+    }
 
     # across the strip from the stage-1 track: stage 2, its link, stage 3, the gate link and
     # the switch. The wells of stages 2 and 3 abut, with the link on their common edge, and
@@ -973,6 +1025,14 @@ proc draw_units {slice weight x d side s1_x s1_top} {
     foreach record [list $swn $swp] y [list $swn_y $swp_y] source {vss vrefp} name {M12 M11} {
         set fingers [dict get $record fingers]
         place $record xslice${slice}_$name$suffix $sw_x $y
+        if {$fingers == 1} {
+            lassign [wire_unit $record $sw_x $y [expr {-$g}] $source] drain yc
+            hwire metal2 [expr {min($drain, $sw_track) - 0.13}] [expr {max($drain, $sw_track) + 0.13}] $yc 0.26
+            via2 $sw_track $yc
+            lappend sw_taps $yc
+            lappend gate_taps {*}[bars_to_link [dict get [gate_bars $record $sw_x $y {gate}] gate] $gate_x]
+            continue
+        }
         set nets [strip_nets $source 0 [lrepeat $fingers sw]]
         set wiring [wire_device $record $sw_x $y $source $nets [list $source sw] $g \
             [lrepeat $fingers gate]]
@@ -996,6 +1056,17 @@ proc draw_units {slice weight x d side s1_x s1_top} {
     foreach record [list $s3n $s3p] y [list $s3n_y $s3p_y] source {vss vdda} name {M10 M9} {
         set fingers [dict get $record fingers]
         place $record xslice${slice}_$name$suffix $s3_x $y
+        if {$fingers == 1} {
+            lassign [wire_unit $record $s3_x $y $g $source] drain yc sx sy
+            hwire metal2 [expr {min($drain, $gate_x) - 0.13}] [expr {max($drain, $gate_x) + 0.13}] $yc 0.26
+            lappend gate_taps $yc
+            lappend s2_taps {*}[bars_to_link [dict get [gate_bars $record $s3_x $y {stage2}] stage2] $s2_link]
+            if {$source eq "vdda"} {
+                set vdda_y $sy
+                hwire metal3 $sx $vdda_line $vdda_y 0.5
+            }
+            continue
+        }
         set nets [strip_nets $source 0 [lrepeat $fingers gate]]
         set bars [expr {$source eq "vss" ? [list vss gate] : [list gate vdda]}]
         set wiring [wire_device $record $s3_x $y $source $nets $bars $g [lrepeat $fingers stage2]]
