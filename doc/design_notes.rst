@@ -640,33 +640,88 @@ Switch nodes far heavier than their cells
    (``build/signoff/layout4/mixing``). The unary cells now switch within 1 ps of each other;
    the binary cells still lag (next entry).
 
-The binary drivers' own nets do not scale
-   With their switch nodes at their weight's share, the binary cells still lag the unary ones
-   by 2 to 56 ps at tt. The stage-2 output and the switch gate of every chain run on tracks
+The binary drivers' own nets did not scale
+   With their switch nodes at their weight's share, the binary cells still lagged the unary
+   ones by 2 to 56 ps at tt. The stage-2 output and the switch gate of every chain ran on tracks
    that span the device rows, with bars across the rows. A unary driver shares that wiring
-   among 16 slices, a binary one among fewer, so in w1 one stage-2 slice drives five times its
-   share (extraction of the drawn core, the ``swp`` chains):
+   among 16 slices, a binary one among fewer, so in w1 one stage-2 slice drove five times its
+   share. Scaling the capacitors of those two nets to the weight's share in a copy of the
+   extracted netlist brought the span at tt from 62.1 to 5.3 ps (``build/signoff/layout4``).
 
-   ======  =================  ===============  ===================
-   Weight  stage 2 out, fF    switch gate, fF  ideal (weight / 16)
-   ======  =================  ===============  ===================
-   w16     37.5               78.0
-   w8      20.8               41.7             18.8, 39.0
-   w4      15.0               24.7             9.4, 19.5
-   w2      12.2               16.7             4.7, 9.8
-   w1      10.6               14.4             2.3, 4.9
-   ======  =================  ===============  ===================
+   A lighter weight now draws its units apart. Stage 2, stage 3 and the switch of each unit
+   stand side by side in the stage-3 rows, and each stage reaches the next on a short metal2
+   link, as a unary slice reaches its own over a sixteenth of the tracks. The stage-2 rows keep
+   only the slices of the missing units, and their gate loads move up to the switch rows. Stage 1
+   reaches the units on a metal2 branch under a slot in the vss strap. Magic's extraction, the
+   ``swp`` chains, in fF, with the share of the unary chain in parentheses:
 
-   Scaling the capacitors of those two nets to the weight's share in a copy of the extracted
-   netlist brought the span at tt from 62.1 to 5.3 ps, the stage-2 net alone to 16.4 ps and the
-   gate alone to 41.6 ps (``cell_edges`` at tt on an earlier state of this layout, whose binary
-   stage nets were about 1 fF heavier, ``build/signoff/layout4/tt_scaled``, ``alt_s2`` and
-   ``alt_gate``, extracted core with edited capacitors). Slots in the vss strap
-   over the binary drivers' stage tracks and in the Vref+ strap over the switch tracks of w2 and
-   w1 took off about 1 fF a net. Meeting the 2 ps row needs the binary drivers drawn with their
-   own short path from slice to switch, matched a unit at a time like the switch nodes, or
-   stronger stage-2 slices in the binary drivers' schematic; ``edge_span`` stays on the pending
-   list until then.
+   ======  =================  =================  ===============  ===============
+   Weight  Net                Tracks (before)    Units apart      Share
+   ======  =================  =================  ===============  ===============
+   w8      stage 2, gate      20.8, 41.7         18.2, 38.0       18.7, 39.0
+   w4      stage 2, gate      15.0, 24.7         10.5, 20.5       9.4, 19.5
+   w2      stage 2, gate      12.2, 16.7         5.4, 11.5        4.7, 9.8
+   w1      stage 2, gate      10.6, 14.4         2.5, 6.7         2.3, 4.9
+   ======  =================  =================  ===============  ===============
+
+   Stage 1 of a lighter weight now carries its branch to the units and is 4 to 9 % over the
+   unary chain's 19.8 fF. The switch nodes of w8 and w4 are trimmed back to their share by
+   their matching wires (140 and 22 um), and a slot in the vss strap over the switch node and
+   gate of w2 and w1 took 0.9 fF off their switch nodes. The units of w2 and w4 still carry
+   12 to 18 % more than their share on stage 2, because their stage-3 devices have gate pads at
+   both ends (the generator alternates them on every multi-finger device), so the link must
+   span both stage-3 rows.
+
+A single finger carries a whole drain strip
+   In a row of 16 fingers every drain strip serves two fingers, and a single finger has one of
+   its own. In Magic's extraction of one generated 6.5 um pfet, the drain strip of a single
+   finger carries 1.87 fF, against 1.1 fF a finger in a row of 16, and a 3.25 um nfet 0.95 fF
+   against 0.55 fF. The single-finger devices of w1 (stage 2, stage 3 and the nfet switch) are
+   now generated with metal1 over the centre 20 % of their drain strip only, which brings the
+   pfet's strip to 1.12 fF, and are wired at the strip centre. That took the w1 gate from 7.9 to
+   6.7 fF and its stage 2 from 2.64 to 2.46 fF, and moved w1's later edge from 15.5 to 12.1 ps
+   after the earliest unary edge at tt (``cell_edges``, ``build/signoff/layout5/s1`` and ``v1``,
+   extracted core). The drain junctions (``ad``, ``as``) of those devices stay twice a unary
+   finger's, because the diffusion is the same.
+
+The binary cells trail the unary ones
+   The row ``edge_span`` (2 ps) is not met. Experiments on copies of the extracted netlist at tt,
+   with the capacitors of one net scaled (``cell_edges``, ``build/signoff/layout5/expA`` to
+   ``expJ``, on the first drawing of the units apart), give the edge's sensitivity to each net.
+   A fF on stage 2 of w1 moves its edge by 6.8 ps, on stage 1 by 1.9 ps, on ``q`` by 1.6 ps, on
+   the gate by 1.8 ps, on the switch node by 0.75 ps, and on the net of the missing units'
+   slices by 0.2 ps. With all four nets of every binary chain scaled to their exact share, w8,
+   w4 and w2 switched within 0.4 ps of the unary cells and w1 3.4 ps after them, which we put
+   down to the doubled junctions of its single fingers (``expA``).
+
+   Since ``q`` and stage 1 carry the whole chain, they are the strongest trim. The ``q`` input of
+   a lighter weight runs on 0.14 um metal2 for 25 um (w8) or 30 um (w4, w2, w1) below the stage
+   rows, which takes it from 10.2 to 8.2 to 8.7 fF. The attempts, each on the extracted core
+   (``cell_edges``, ``--samples 0``):
+
+   =====================================================  ======  =======  ======  =======================================
+   Attempt                                                tt      ss_cold  ff_hot  Run
+   =====================================================  ======  =======  ======  =======================================
+   tracks across the rows (before)                        56.8    84.4     43.5    ``build/signoff/layout4/edges``
+   units apart                                            16.4                     ``build/signoff/layout5/wip_tt``
+   slots, narrower links, matching wires trimmed          15.5    23.4     11.8    ``build/signoff/layout5/edges``
+   metal1 at the strip centre on the single fingers       12.1                     ``build/signoff/layout5/v1``
+   lighter ``q`` on the binary cells                      9.76    15.63    7.29    ``build/signoff/layout5/edges_final``
+   =====================================================  ======  =======  ======  =======================================
+
+   In the last, w8, w4, w2 and w1 switch 0.6, 3.6, 5.2 and 9.8 ps after the earliest unary edge
+   at tt. The rest is per-unit wiring that a lighter weight cannot share (stage 2 of w4 and w2,
+   the gates of w2 and w1, the switch node of w1) and the junctions of w1's single fingers,
+   about 3.4 ps of w1's lag. The ``q`` trim has no more room, because the band below the stage
+   rows is 31 um high. Closing the rest needs the stage-3 and switch gates of w2 and w1 drawn
+   with a shorter link, or stronger stage-2 slices in the binary drivers' schematic.
+
+   The unary cells are unchanged by all this. Their random sigma at the switch nodes is 1.39,
+   1.03 and 1.42 ps in the three mismatch samples at tt (``unary_sigma``,
+   ``build/signoff/layout5/sigma_final``), and ``static`` at tt reads an INL of 0.025 LSB, a DNL
+   of 0.0012 LSB and an output resistance span of 0.103 % (``build/signoff/layout5/static_final``).
+   With the cell-delay fault applied to a copy, the span at tt is 175.0 ps against 9.76 ps
+   without it, but the row fails on the clean tree too.
 
 The first spine shorted the switch gate
    The spine started 0.5 um below the top of the last pfet row, where the gate track of the

@@ -122,13 +122,24 @@ The drivers are in the order of their groups, the swp chains under the outp arra
 chains under the outn array. The unary chains and w8 are packed from the axis outwards, each
 the mirror image of its neighbour so that they share supply lines, and w4, w2 and w1 stand
 under their own units. Each chain is a column of device rows, nfet below pfet, from `q` at the
-bottom up to the switch: stage 1, the 16 stage-2 slices, stage 3 and the switch. Every weight
-draws the same 16 fingers in the stage-2 and stage-3 rows. In a weight below 16 the slices of
-the missing units sit beside the real ones and drive `dummy_p` (or `dummy_n`), and the gate
-loads stand in the stage-3 row where the missing units would be, with drain, source and body on
-their rail. LVS compares the gate loads like any other transistor. Their gate is on another
-net, so they are not dropped as shorted dummies. Vref+ and vss reach the switches through
-three-level trees and straps over the switch rows.
+bottom up to the switch: stage 1, the stage-2 slices, stage 3 and the switch. A unary chain
+draws its 16 slices in the stage-2 rows and its 16 units of stage 3 and switch in the rows
+above, joined by tracks that span the rows. A lighter weight draws its units apart, so that
+each of its nets carries its own share of wiring. Stage 2, stage 3 and the switch of its units
+stand side by side in the stage-3 rows, stage 2 next to the stage-1 track and the switch
+outermost, and each stage reaches the next on a short metal2 link. The stage-2 rows hold only
+the slices of the missing units, which drive `dummy_p` (or `dummy_n`), and their gate loads
+stand in the switch rows with drain, source and body on their rail. LVS compares the gate loads
+like any other transistor. Their gate is on another net, so they are not dropped as shorted
+dummies. Vref+ and vss reach the switches through three-level trees and straps over the switch
+rows.
+
+Two details of the lighter weights need a word. A single finger has a whole drain strip to
+itself, where the fingers of a unary row share theirs, so the single-finger devices of w1 carry
+metal1 only at the centre of their drain strip. The `q` input of a lighter weight runs on narrow
+metal2 below the stage rows for a trimmed length (`q_drop` in the script), which makes it 1.5 to
+2 fF lighter and brings the binary cells' edges closer to the unary ones (see the design notes,
+Core layout).
 
 A unary switch node leaves its driver on a spine that climbs through the array, takes the strap
 of its inner half where it crosses that row, and goes on to its own track in the channel. A leg
@@ -139,16 +150,36 @@ every unary node has the same estimated capacitance. A binary node is its strap 
 short drop to its driver, with a metal1 matching wire below the ring for w8 and w4.
 `layout/wiring.md` gives the resistance of the Vref+ and vss feeds and of the switch node wiring.
 
-Switch nodes, `q` and `q_b` in Magic's extraction of the drawn core (`make core-netlist`), the
-same on both sides:
+Capacitance of every chain net in Magic's extraction of the drawn core (`make core-netlist`),
+in fF, with the share of the mean unary chain in parentheses (the same for stage 1 and `q`,
+weight / 16 for the others). Both sides are given where they differ:
 
-| Cell | Switch node (fF) | Largest coupling to another switch node | `q`, `q_b` (fF) |
+| Cell | Stage 1 | Stage 2 | Gate | Switch node | `q`, `q_b` |
+|---|---|---|---|---|---|
+| Unary, 15 cells | 19.60 to 20.03 | 37.47 to 37.52 | 77.91 to 78.02 | 201.8 to 205.7 | 10.21 to 10.27 |
+| w8 | 21.08, 21.48 (19.81) | 18.23, 18.25 (18.75) | 38.03 (38.99) | 101.84 (101.86) | 8.63, 8.66 |
+| w4 | 21.62, 21.22 (19.81) | 10.50, 10.48 (9.37) | 20.45 (19.50) | 50.98 (50.93) | 8.28, 8.25 |
+| w2 | 21.02, 21.44 (19.81) | 5.42, 5.52 (4.69) | 11.53 (9.75) | 26.34 (25.46) | 8.25, 8.28 |
+| w1 | 20.95, 20.59 (19.81) | 2.46 (2.34) | 6.66 (4.87) | 15.29 (12.73) | 8.26, 8.23 |
+
+Stage 2 of w4 and w2 (12 to 18 % over their share), the gate of w2 (18 %) and the gate and
+switch node of w1 (37 and 20 %) are heavier than their share. The largest coupling of a switch
+node to another is 1.14 to 1.26 % for a unary node (its neighbour), and 0.93, 0.39, 0.37 and
+0.54 % for w8, w4, w2 and w1. The 38 switch nodes carry 6.5 pF in all.
+
+On the extracted core the binary cells still switch after the unary ones (`cell_edges`,
+`--samples 0`, `build/signoff/layout5/edges_final`), so the row `edge_span` is not met:
+
+| Corner | Unary cells (ps) | Later edge of w8, w4, w2, w1 after the earliest unary edge (ps) | `edge_span` (ps) |
 |---|---|---|---|
-| Unary, 15 cells | 202.1 to 205.7 | 1.13 to 1.26 % (its neighbour) | 10.21 to 10.27 |
-| w8 | 99.8 | 0.98 % | 10.21 to 10.24 |
-| w4 | 50.3 | 0.40 % | 10.20 to 10.24 |
-| w2 | 24.5 | 0.39 % | 10.20 to 10.24 |
-| w1 | 13.8 to 14.0 | 0.55 % | 10.20 to 10.23 |
+| tt | 845.3 to 846.1 | 0.6, 3.6, 5.2, 9.8 | 9.76 |
+| ss_cold | 1144.2 to 1146.3 | 2.5, 6.8, 9.3, 15.6 | 15.63 |
+| ff_hot | 692.4 to 692.9 | 0.4, 2.8, 4.0, 7.3 | 7.29 |
+
+The unary cells' random sigma at the switch nodes is 1.39, 1.03 and 1.42 ps in the three
+mismatch samples at tt (`unary_sigma`, `build/signoff/layout5/sigma_final`), and `static` at tt
+gives an INL of 0.025 LSB, a DNL of 0.0012 LSB and an output resistance span of 0.103 %
+(`build/signoff/layout5/static_final`), both on the extracted core.
 
 The netlist that the top level simulates is Magic's capacitance-only extraction with every
 transistor's fingers merged into one instance with `m` (`layout/merge_fingers.py`). It holds
