@@ -624,15 +624,15 @@ Switch nodes far heavier than their cells
    feed has a third level under the stage rows to reach eight feeds along the wider row. The
    edges on the extracted core (``cell_edges``, ``build/signoff/layout4/edges``):
 
-   ====================================  ==============  ==============  ==============
-   Figure                                tt              ss_cold         ff_hot
-   ====================================  ==============  ==============  ==============
-   cells 0 to 14, ps                     845.3 to 846.1  1144.4 to       692.4 to 693.0
+   ====================================  ==============  ================  ==============
+   Figure                                tt              ss_cold           ff_hot
+   ====================================  ==============  ================  ==============
+   cells 0 to 14, ps                     845.3 to 846.1  1144.4 to         692.4 to 693.0
                                                          1146.5
-   w8, w4, w2, w1, ps                    847.8, 855.5,   1148.6, 1159.8, 694.4, 700.3,
-                                         869.3, 901.7    1180.0, 1228.1  710.8, 735.3
-   ``edge_span``, ps                     56.8            84.4            43.5
-   ====================================  ==============  ==============  ==============
+   w8, w4, w2, w1, ps                    847.8, 855.5,   1148.6, 1159.8,   694.4, 700.3,
+                                         869.3, 901.7    1180.0, 1228.1    710.8, 735.3
+   ``edge_span``, ps                     56.8            84.4              43.5
+   ====================================  ==============  ================  ==============
 
    ``static`` at tt on the extracted core reads an INL of 0.025 LSB, a DNL of 0.0012 LSB and an
    output resistance span of 0.103 % (``build/signoff/layout4/static``), and ``top_mixing`` at
@@ -653,7 +653,7 @@ The binary drivers' own nets did not scale
    link, as a unary slice reaches its own over a sixteenth of the tracks. The stage-2 rows keep
    only the slices of the missing units, and their gate loads move up to the switch rows. Stage 1
    reaches the units on a metal2 branch under a slot in the vss strap. Magic's extraction, the
-   ``swp`` chains, in fF, with the share of the unary chain in parentheses:
+   ``swp`` chains, in fF, against the weight's share of the unary chain:
 
    ======  =================  =================  ===============  ===============
    Weight  Net                Tracks (before)    Units apart      Share
@@ -688,8 +688,8 @@ The binary cells trail the unary ones
    The row ``edge_span`` (2 ps) is not met. Experiments on copies of the extracted netlist at tt,
    with the capacitors of one net scaled (``cell_edges``, ``build/signoff/layout5/expA`` to
    ``expJ``, on the first drawing of the units apart), give the edge's sensitivity to each net.
-   A fF on stage 2 of w1 moves its edge by 6.8 ps, on stage 1 by 1.9 ps, on ``q`` by 1.6 ps, on
-   the gate by 1.8 ps, on the switch node by 0.75 ps, and on the net of the missing units'
+   A fF on stage 2 of w1 moves its edge by 6.8 ps, on stage 1 (of w8) by 1.9 ps, on ``q`` by
+   1.6 ps, on the gate by 1.8 ps, on the switch node by 0.75 ps, and on the net of the missing units'
    slices by 0.2 ps. With all four nets of every binary chain scaled to their exact share, w8,
    w4 and w2 switched within 0.4 ps of the unary cells and w1 3.4 ps after them, which we put
    down to the doubled junctions of its single fingers (``expA``).
