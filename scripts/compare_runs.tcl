@@ -9,8 +9,18 @@ if {![string is double -strict $db_limit] || ![string is double -strict $bin_lim
 set tolerance [dict create sfdr_db $db_limit sndr_db $db_limit \
     bin19_dbc $bin_limit bin43_dbc $bin_limit bin64_dbc $bin_limit]
 
+# A run with settings given by --at is in a folder named after the corner and the settings.
 proc figures {out bench corner} {
     set path [file join $out spec $bench $corner post.log]
+    if {![file exists $path]} {
+        set found [glob -nocomplain [file join $out spec $bench ${corner}_*]]
+        if {[llength $found] > 1} {
+            error "[join $found {, }]: more than one run at $corner"
+        }
+        if {[llength $found] == 1} {
+            set path [file join [lindex $found 0] post.log]
+        }
+    }
     if {![file exists $path]} {
         error "$path is missing: the run gave no figures"
     }
