@@ -485,6 +485,23 @@ The figures depended on the solver settings
    both modes and fails when SFDR or SNDR differ by more than 0.2 dB or a watched bin by more
    than 2 dB.
 
+   On the drawn core (extracted, stage 1 of the drivers doubled, before the binary drivers were
+   drawn apart; build of commit a5f0e38) the reference runs of ``make convergence``
+   (``build/signoff/convergence/reference``) against the CI setting's runs on the same build
+   (``build/signoff/s1top``), compared by ``scripts/compare_runs.tcl`` at tt, gave:
+
+   ============  ==========  ==========  ==========  ==========  ==========
+   Mode          SFDR, dBc   SNDR, dB    bin 19      bin 43      bin 64
+   ============  ==========  ==========  ==========  ==========  ==========
+   baseband      56.836      51.083      -64.355     -68.809     -81.772
+   CI setting    56.831      51.062      -64.146     -68.779     -81.454
+   mixing        54.191      48.532      -65.897     -62.230     -63.258
+   CI setting    54.137      48.507      -65.858     -62.286     -63.159
+   ============  ==========  ==========  ==========  ==========  ==========
+
+   The CI setting lies within 0.054 dB of the reference in SFDR and SNDR and within 0.32 dB in
+   the watched bins, inside the 0.2 and 2 dB that the target allows.
+
 The solver setting was lost at each reset
    With ``reltol`` set by the control block's ``option`` command, the runs took as long as the
    reference. ``reset`` (after ``alterparam``) restores the options of the deck's own ``.option``
