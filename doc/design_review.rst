@@ -155,7 +155,8 @@ the case stands on the pending list.
      - At ``reltol`` 1e-3 with no step cap the mixing SFDR read 1 dB above the ideal record and bin 64
        5 dB high, against ``reltol`` 1e-4.
      - CI settings chosen by a convergence run: ``reltol`` 2e-3 with a 10 ps step cap, within
-       0.04 dB of ``reltol`` 1e-4 with a 5 ps cap in both modes at tt.
+       0.04 dB of ``reltol`` 1e-4 with a 5 ps cap in both modes at tt on the schematic, and
+       within 0.054 dB (bins within 0.32 dB) on the extracted core.
      - ``make convergence`` (result in the design notes); the README's figures come from these
        settings.
    * - D2
