@@ -156,11 +156,11 @@ weight / 16 for the others). Both sides are given where they differ:
 
 | Cell | Stage 1 | Stage 2 | Gate | Switch node | `q`, `q_b` |
 |---|---|---|---|---|---|
-| Unary, 15 cells | 19.60 to 20.03 | 37.47 to 37.52 | 77.91 to 78.02 | 201.8 to 205.7 | 10.21 to 10.27 |
-| w8 | 21.08, 21.48 (19.81) | 18.23, 18.25 (18.75) | 38.03 (38.99) | 101.84 (101.86) | 8.63, 8.66 |
-| w4 | 21.62, 21.22 (19.81) | 10.50, 10.48 (9.37) | 20.45 (19.50) | 50.98 (50.93) | 8.28, 8.25 |
-| w2 | 21.02, 21.44 (19.81) | 5.42, 5.52 (4.69) | 11.53 (9.75) | 26.34 (25.46) | 8.25, 8.28 |
-| w1 | 20.95, 20.59 (19.81) | 2.46 (2.34) | 6.66 (4.87) | 15.29 (12.73) | 8.26, 8.23 |
+| Unary, 15 cells | 20.26 to 20.29 | 37.47 to 37.52 | 77.91 to 78.02 | 201.8 to 205.7 | 10.58 to 10.61 |
+| w8 | 21.75, 21.74 (20.28) | 18.23, 18.25 (18.75) | 38.03 (38.99) | 101.84 (101.86) | 9.01, 9.00 |
+| w4 | 21.88, 21.89 (20.28) | 10.50, 10.48 (9.37) | 20.45 (19.50) | 50.98 (50.93) | 8.63 |
+| w2 | 21.69, 21.70 (20.28) | 5.42, 5.52 (4.69) | 11.53 (9.75) | 26.34 (25.46) | 8.63 |
+| w1 | 21.21, 21.27 (20.28) | 2.46 (2.34) | 6.66 (4.87) | 15.29 (12.73) | 8.61 |
 
 Stage 2 of w4 and w2 (12 to 18 % over their share), the gate of w2 (18 %) and the gate and
 switch node of w1 (37 and 20 %) are heavier than their share. The largest coupling of a switch
@@ -183,7 +183,7 @@ gives an INL of 0.025 LSB, a DNL of 0.0012 LSB and an output resistance span of 
 
 The netlist that the top level simulates is Magic's capacitance-only extraction with every
 transistor's fingers merged into one instance with `m` (`layout/merge_fingers.py`). It holds
-846 devices (336 transistors and 510 unit resistors), where Magic's own has 5,706 (5,058
+846 devices (336 transistors and 510 unit resistors), where Magic's own has 5,782 (5,134
 transistors, and 648 resistors with the ring dummies). The switch nodes are labelled in the
 layout and come out as `xsliceN_swp` and `xsliceN_swn`.
 
