@@ -20,7 +20,7 @@ xvref vref_in vrefp vrefp ibias vdda 0 vref_buffer
 * third of the run and moves no sampled voltage by more than a microvolt.
 .param codes = 256
 .param hold = 6u
-.param lead = 1.1u
+.param lead = 7.1u
 .param rise = 0.1u
 .option trtol = 1e6 bypass = 1
 .csparam codes = {codes}
@@ -29,10 +29,12 @@ xvref vref_in vrefp vrefp ibias vdda 0 vref_buffer
 * Step count, up by one at lead + n * hold. The codes rise from 0 to 255 twice, first with
 * the test current at -0.25 mA and then at +0.25 mA, with code 0 held for two steps between.
 * Both passes step into every code from the one below, so the small residue of Vref+ settling
-* is the same in both and cancels in the output resistance.
+* is the same in both and cancels in the output resistance. Code 0 is first held for one more
+* hold from the operating point, which is not sampled, because at ff, -40 C, 1.98 V the
+* operating point leaves Vref+ 43 mV low.
 bsteps steps 0 v = floor((time - lead) / hold)
 + + min(max(((time - lead) / hold - floor((time - lead) / hold)) * hold / rise, 0), 1)
-bcode code 0 v = v(steps) - codes * min(max(v(steps) - codes + 1, 0), 1) - min(max(v(steps) - codes, 0), 1)
+bcode code 0 v = max(v(steps), 0) - codes * min(max(v(steps) - codes + 1, 0), 1) - min(max(v(steps) - codes, 0), 1)
 
 * Code to cell inputs, low turns a cell on. Each input ramps over a quarter code either side
 * of its switching point, so that it is at a rail at every whole code.
@@ -112,10 +114,10 @@ rload outp outn 100
 bprobe outn outp i = -0.25m + 0.5m * min(max(v(steps) - codes + 1, 0), 1)
 
 .control
-let samples = 2 * codes + 1
+let samples = 2 * codes + 2
 let tstop = (samples - 1) * hold
 save outp outn vrefp code
-* one printed point at the end of every hold
+* one printed point at the end of every hold; the first, at the operating point, is not used
 tran $&hold $&tstop 0 1u
 
 * Settled values at the end of every hold
@@ -131,8 +133,8 @@ let rpins = vector(codes)
 let vrefp = vector(codes)
 let index = 0
 while index < codes
-  let low = index
-  let high = index + codes + 1
+  let low = index + 1
+  let high = index + codes + 2
   let code[index] = (step_code[low] + step_code[high]) / 2
   let vdiff[index] = (vout[low] + vout[high]) / 2
   let rpins[index] = (vout[high] - vout[low]) / 0.5m

@@ -792,3 +792,61 @@ Switch node wiring resistance
    on its strap. Equal unary
    resistance (a narrow metal2 ballast at each driver) together with a series wire for the binary
    cells in proportion to their weight would remove it; neither is drawn yet.
+
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench and the whole circuit once at the three
+crossings that the specification's ranges allow and the locked corners leave out: ss, -40 C,
+1.62 V with resistors and capacitors low (``ss_cold_low``); ff, 85 C, 1.62 V with them high
+(``ff_hot_low``); and ff, -40 C, 1.98 V with them low (``ff_cold``). The rows' limits are those
+of the locked corners. The table gives the run on the build of commit a5f0e38 (extracted core
+with stage 1 doubled, before the binary drivers were drawn apart, ``build/signoff/crossed``),
+except ``cell_edges`` and ``driver``, which were run again on the build with the binary drivers
+drawn apart (commit c556227, ``build/signoff/crossed_edges``), and ``static`` at ``ff_cold``
+(below).
+
+=====================================  ===========  ==========  ========  ===============
+Figure (bench)                         ss_cold_low  ff_hot_low  ff_cold   Row's limit
+=====================================  ===========  ==========  ========  ===============
+Loop phase margin, deg (vref_loop)     72.99        72.71       71.81     at least 50
+Zout at 87.5 MHz, ohm (vref_loop)      0.98         0.77        0.98      (none)
+DC error, % (vref_loop)                0.088        0.486       0.150     at most 1
+Start-up, us (vref_startup)            0.38         0.70        0.58      at most 10
+Noise SNR, dB (noise)                  91.38        88.58       91.30     at least 60
+INL, LSB (static)                      0.0097       0.046       STATIC_INL at most 0.5
+DNL, LSB (static)                      0.0006       0.0023      STATIC_DNL at most 0.5
+Output resistance span, % (static)     0.039        0.249       STATIC_RS at most 1
+Switch on-resistance, % (driver)       4.54         2.32        2.87      at most 5
+P against N, % (driver)                41.2         41.1        31.4      at most 10
+Switch gate edge, ps (driver)          62.2         54.1        37.9      at most 80
+Delay span of weights, ps (driver)     0.029        0.057       0.072     at most 2
+Rise against fall, ps (driver)         22.6         2.3         25.7      at most 20
+Driver power, mW (driver)              33.1         37.4        49.4      30 at tt
+Glitch, mixing, toggling, V ps         0.299        0.200       0.173     (none)
+Latch A hold, ps (cell_edges)          307.0        196.7       136.0     at least 100
+Edge span, ps (cell_edges)             13.8         8.8         6.5       at most 2
+Baseband SFDR, dBc (top_baseband)      57.19        56.73       56.79     at least 48
+Baseband SNDR, dB                      50.87        51.01       51.18     (none)
+Vref+ drift, mV, baseband              -0.66        0.14        -0.41     refused past 1
+Mixing SFDR, dBc (top_mixing)          53.98        54.05       54.41     at least 45
+Mixing SNDR, dB (top_mixing)           48.33        48.26       48.61     at least 43.9
+Vref+ drift, mV, mixing                -0.21        -0.61       -0.01     refused past 1
+=====================================  ===========  ==========  ========  ===============
+
+Every block works at the three crossings, and the whole circuit meets its SFDR and SNDR rows
+there with a settled start. What misses:
+
+* P against N on-resistance, as at the locked corners (``switch_match`` is on the pending list).
+* Rise against fall at the switch nodes, 22.6 and 25.7 ps at ``ss_cold_low`` and ``ff_cold``
+  against the 20 ps that the row ``driver_rise_fall`` holds at the locked corners (2.3 to 9.0 ps
+  there). Its cause is that of ``switch_match``: the pfet's gate drive is Vref+ at every corner,
+  while the nfet's follows the supply, so a supply of 1.62 V slows the fall less than the rise
+  at ss and 1.98 V speeds the fall at ff. It is listed on the pending list with its figures.
+* The edge span, as at the locked corners.
+* ``static`` at ``ff_cold`` gave no figure: the first sample of the bench was the operating
+  point itself, where Vref+ sat 43 mV low at that corner, so the pin resistance at code 0 came
+  out negative and the measurement refused it. The bench now holds code 0 for one more hold
+  from the operating point and samples from the end of it. At tt the figures did not move
+  (INL 0.0250 LSB, span 0.103 %, ``build/signoff/static_fix``, extracted core).
