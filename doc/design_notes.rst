@@ -90,6 +90,89 @@ Edge times spread by more than the random budget
    brought the ``q`` edge at ss_cold from 80 to 51 ps (``cell_glitch``), which leaves room for a
    driver input 1.5 times larger.
 
+Random edge at ss_cold
+   With stage 1 of the drivers doubled, ``unary_sigma_ps`` read 2.05, 2.20 and 1.75 ps in the
+   three samples of ``cell_edges`` at ss_cold against 1.5 ps, with 1.28, 1.39 and 1.26 ps at
+   ``q`` (``build/signoff/cells2/base_ss_cold``, extracted core). To find the devices behind it
+   we ran copies of that deck in which every cell device outside one group used a copy of the
+   kit's model with its mismatch term multiplied by zero. The draws stay in step, so every row
+   below comes from the same three samples (worst edge, rms over the samples):
+
+   ==================================  ========  ===============
+   Cell devices with mismatch          q, ps     switch node, ps
+   ==================================  ========  ===============
+   none (the drivers alone)            0.07      1.27
+   selector nfets, 2 um                0.90      1.53
+   selector pfets, 6 um                0.48      1.46
+   output inverters, 4/10              0.58      1.49
+   latch output buffers, 2/6           0.29      1.30
+   latches, keepers and mode gates     0.08      1.28
+   all                                 1.27      1.86
+   ==================================  ========  ===============
+
+   The selector is the largest part. Its devices switch as the clock crosses their threshold,
+   so the edge moves by the threshold's mismatch over the clock's slope (91 ps from 20 to 80 %
+   at the cells at ss_cold), and the kit gives the 2 um nfet about 11 mV of threshold sigma
+   against 6 mV for the 6 um pfet. The output inverter weighs more at the switch node than at
+   ``q``, because a late ``q`` is also a slow one and the driver's delay follows its slope. The
+   drivers alone read 1.39, 1.49 and 1.05 ps, so no resizing of the cell can bring the second
+   sample under 1.5 ps at ss_cold.
+
+   A wider selector loads the clock trees that all cells share, which slows the clock edge that
+   scales its own threshold mismatch. Three resizings were run (``cell_edges`` and
+   ``cell_glitch``, schematic cells on the extracted core):
+
+   1. Selector nfets 4 um, latch output buffers 3/9, the latch B input gate and the mode pass
+      gates twice the minimum (``build/signoff/cells2/a2_*``). The nfets now pulled ``mp`` down
+      faster than the pfets pulled it up, so ``q`` rose 26 ps ahead of its fall at ss_cold
+      (``tcq_rise_fall_mixing_ps``, 4 ps before), and the glitch at ss_cold in mixing mode with
+      toggling data grew to 0.51 V ps.
+   2. Selector 3/9, which keeps the p/n ratio, with the same buffers and only the latch B input
+      gate doubled (copies of the ``cell_edges`` and ``cell_glitch`` decks with the sizes
+      edited, ``build/scratch/mm/k1_*``). The clock edge at the cells slowed to 107 ps, the
+      ``clk`` to ``clk_b`` skew at ss_cold rose from 2.5 to 3.4 ps (6.0 ps in one sample of a
+      six-sample run), and the glitch at ss_cold rose to 0.178 V ps in baseband with constant
+      data and 0.338 V ps in mixing mode with toggling data. A 2.5/7.5 selector still gave
+      0.320 V ps in the second case.
+   3. Selector unchanged, latch output buffers 3/9 and the latch B input gate twice the minimum.
+      The buffers steepen ``mp`` from 111 to 90 ps at ss_cold, which takes some mismatch off the
+      selector and the output inverter without loading the clock. This cell is kept.
+
+   =================================  ================  ================  ==============  ================
+   Figure                             Before            1                 2               3 (kept)
+   =================================  ================  ================  ==============  ================
+   ``unary_sigma_ps``, ss_cold        2.05, 2.20, 1.75  1.88, 2.00, 1.56  1.87, 1.96,     1.99, 2.13, 1.65
+                                                                          1.53
+   ``q_sigma_ps``, ss_cold            1.28, 1.39, 1.26  0.92, 1.00, 0.89  1.02, 1.04,     1.17, 1.27, 1.09
+                                                                          0.96
+   ``unary_sigma_ps``, tt             1.01, 1.11, 0.80  0.90, 1.03, 0.70  not run         0.99, 1.10, 0.76
+   ``latch_hold_ps``, tt              201.3             190.8             not run         199.6
+   ``latch_hold_ps``, ss_cold         307.0             294.0             287.4           304.8
+   ``latch_hold_ps``, ff_hot          155.2             146.1             not run         153.5
+   unary edges, tt, ps                796.6 to 797.4    790.0 to 790.7    not run         787.2 to 788.0
+   unary edges, ss_cold, ps           1065.6 to 1066.9  1057.5 to 1058.5  1063.2 to       1049.5 to
+                                                                          1064.4          1050.6
+   unary edges, ff_hot, ps            655.4 to 656.1    650.6 to 651.3    not run         649.0 to 649.6
+   ``clk`` to ``clk_b``, ss_cold, ps  2.48              1.86              3.44            2.43
+   cells level power, tt, mW          6.79              7.41              not run         7.04
+   =================================  ================  ================  ==============  ================
+
+   Unary edges are ``cellK_rise_ps`` and ``cellK_fall_ps`` of cells 0 to 14 in the run without
+   mismatch. Their spread is unchanged: 0.72, 0.97 and 0.61 ps at tt, ss_cold and ff_hot before,
+   0.73, 1.01 and 0.61 ps with the kept cell. The first column's tt samples are from
+   ``build/signoff/s1`` and the rest from ``build/signoff/cells2/base_ss_cold``, ``base_edges``
+   and ``base_glitch``. Those of the kept cell are from ``build/signoff/cells2/a3_edges``,
+   ``a3_ff_hot`` and ``a3_glitch``.
+
+   The 3/9 buffers need the stronger latch B input gate. With the selector at 3/9 and a minimum
+   input gate, one cell of the fourth sample at ss_cold switched late and put ``q_sigma_ps`` at
+   3.1 ps. The doubled gate brought the same sample to 1.05 ps. Latch B takes its data through
+   the mode pass gate as well, so its storage node settles more slowly than that of latch A.
+   Doubling the mode pass gates too raised the glitch in mixing mode with toggling data to
+   0.43 V ps at ss_cold, so they stay at the minimum. ``unary_sigma`` at ss_cold stays above
+   1.5 ps (worst sample 2.13 ps with the kept cell, 1.96 ps at best over the three attempts),
+   and closing it needs the drivers' own part (1.05 to 1.49 ps) to shrink as well.
+
 Edge span at the switch nodes
    ``cell_edges`` prints for every cell the delay from the clk_in edge to the crossing of
    ``swp`` and ``swn`` (``cellK_rise_ps`` and ``cellK_fall_ps``, the mean over the rising and the
@@ -115,16 +198,20 @@ A glitch measure read past the end of the run
 Glitch at q on the deselecting edge
    ``make glitch`` runs one cell on its clock buffer, loaded by a w16 switch driver and its
    resistors, with data toggling every period against constant data, in both modes. The area of
-   ``q``'s excursion on the deselecting edge (V ps, ``cell_glitch``, schematic) is:
+   ``q``'s excursion on the deselecting edge (V ps, ``cell_glitch``, schematic) is below. The
+   first pair of columns is the cell with 2/6 latch output buffers before stage 1 of the drivers
+   was doubled, the second the same cell on the doubled stage 1
+   (``build/signoff/cells2/base_glitch``), and the last the kept cell with 3/9 buffers
+   (``build/signoff/cells2/a3_glitch``):
 
-   ==========================  =======  ========
-   Case                        ff_hot   ss_cold
-   ==========================  =======  ========
-   baseband, data toggling     0.126    0.163
-   baseband, data constant     0.118    0.163
-   mixing, data toggling       0.238    0.309
-   mixing, data constant       0.000    0.000
-   ==========================  =======  ========
+   ==========================  =======  ========  =======  ========  =======  ========
+   Case                        ff_hot   ss_cold   ff_hot   ss_cold   ff_hot   ss_cold
+   ==========================  =======  ========  =======  ========  =======  ========
+   baseband, data toggling     0.126    0.163     0.122    0.160     0.102    0.146
+   baseband, data constant     0.118    0.163     0.113    0.156     0.094    0.135
+   mixing, data toggling       0.238    0.309     0.232    0.298     0.204    0.300
+   mixing, data constant       0.000    0.000     0.000    0.001     0.000    0.001
+   ==========================  =======  ========  =======  ========  =======  ========
 
    In mixing mode with toggling data ``q`` moves on that edge, and only its overshoot past the
    settled value is counted. The data-dependent part in baseband is under 0.1 V ps, about 0.1 %

@@ -78,27 +78,27 @@ C {lab_pin.sym} 1520 -470 0 1 {name=l37 lab=sa}
 C {lab_pin.sym} 1520 -530 0 1 {name=l38 lab=fa}
 C {lab_pin.sym} 1520 -500 0 1 {name=l39 lab=vddd}
 C {lab_pin.sym} 1480 -500 0 0 {name=l40 lab=clk_latch_b}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -500 0 0 {name=MA4p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -500 0 0 {name=MA4p L=0.15 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1920 -470 0 1 {name=l41 lab=a}
 C {lab_pin.sym} 1920 -530 0 1 {name=l42 lab=vddd}
 C {lab_pin.sym} 1920 -500 0 1 {name=l43 lab=vddd}
 C {lab_pin.sym} 1880 -500 0 0 {name=l44 lab=ta}
-T {W 2/6: drives the selector and keeps its kickback off the storage nodes, wide for edge mismatch} 1960 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -500 0 0 {name=MA4n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+T {W 3/9, and in latch B: drives the selector and keeps its kickback off the storage nodes. 3/9 steepens mp, which takes edge mismatch off the pass gates and the output inverter} 1960 -560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -500 0 0 {name=MA4n L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2320 -530 0 1 {name=l45 lab=a}
 C {lab_pin.sym} 2320 -470 0 1 {name=l46 lab=vss}
 C {lab_pin.sym} 2320 -500 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 2280 -500 0 0 {name=l48 lab=ta}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MA5p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -700 0 0 {name=MA5p L=0.15 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -670 0 1 {name=l49 lab=a_b}
 C {lab_pin.sym} 320 -730 0 1 {name=l50 lab=vddd}
 C {lab_pin.sym} 320 -700 0 1 {name=l51 lab=vddd}
 C {lab_pin.sym} 280 -700 0 0 {name=l52 lab=sa}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MA5n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -700 0 0 {name=MA5n L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 -730 0 1 {name=l53 lab=a_b}
 C {lab_pin.sym} 720 -670 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 720 -700 0 1 {name=l55 lab=vss}
@@ -128,15 +128,15 @@ C {lab_pin.sym} 2320 -670 0 1 {name=l69 lab=ib}
 C {lab_pin.sym} 2320 -730 0 1 {name=l70 lab=a_b}
 C {lab_pin.sym} 2320 -700 0 1 {name=l71 lab=vddd}
 C {lab_pin.sym} 2280 -700 0 0 {name=l72 lab=mode_b}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -900 0 0 {name=MB0n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -900 0 0 {name=MB0n L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 320 -930 0 1 {name=l73 lab=sb}
 C {lab_pin.sym} 320 -870 0 1 {name=l74 lab=ib}
 C {lab_pin.sym} 320 -900 0 1 {name=l75 lab=vss}
 C {lab_pin.sym} 280 -900 0 0 {name=l76 lab=clk_latch}
-T {minimum: latch B, open while clk_latch is high} 360 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -900 0 0 {name=MB0p L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0}
+T {latch B, open while clk_latch is high. Twice the minimum, so that sb settles under the 3/9 buffer in time at ss_cold} 360 -960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -900 0 0 {name=MB0p L=0.15 W=1.68 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 -870 0 1 {name=l77 lab=sb}
 C {lab_pin.sym} 720 -930 0 1 {name=l78 lab=ib}
 C {lab_pin.sym} 720 -900 0 1 {name=l79 lab=vddd}
@@ -178,26 +178,26 @@ C {lab_pin.sym} 720 -1070 0 1 {name=l101 lab=sb}
 C {lab_pin.sym} 720 -1130 0 1 {name=l102 lab=fb}
 C {lab_pin.sym} 720 -1100 0 1 {name=l103 lab=vddd}
 C {lab_pin.sym} 680 -1100 0 0 {name=l104 lab=clk_latch}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -1100 0 0 {name=MB4p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -1100 0 0 {name=MB4p L=0.15 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1120 -1070 0 1 {name=l105 lab=b}
 C {lab_pin.sym} 1120 -1130 0 1 {name=l106 lab=vddd}
 C {lab_pin.sym} 1120 -1100 0 1 {name=l107 lab=vddd}
 C {lab_pin.sym} 1080 -1100 0 0 {name=l108 lab=tb}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -1100 0 0 {name=MB4n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -1100 0 0 {name=MB4n L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1520 -1130 0 1 {name=l109 lab=b}
 C {lab_pin.sym} 1520 -1070 0 1 {name=l110 lab=vss}
 C {lab_pin.sym} 1520 -1100 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 1480 -1100 0 0 {name=l112 lab=tb}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -1100 0 0 {name=MB5p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -1100 0 0 {name=MB5p L=0.15 W=9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad=2.61 as=2.61 pd=18.58 ps=18.58 nrd=0.03222 nrs=0.03222 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1920 -1070 0 1 {name=l113 lab=b_b}
 C {lab_pin.sym} 1920 -1130 0 1 {name=l114 lab=vddd}
 C {lab_pin.sym} 1920 -1100 0 1 {name=l115 lab=vddd}
 C {lab_pin.sym} 1880 -1100 0 0 {name=l116 lab=sb}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 -1100 0 0 {name=MB5n L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 -1100 0 0 {name=MB5n L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.09667 nrs=0.09667 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2320 -1130 0 1 {name=l117 lab=b_b}
 C {lab_pin.sym} 2320 -1070 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 2320 -1100 0 1 {name=l119 lab=vss}
@@ -208,7 +208,7 @@ C {lab_pin.sym} 320 -1330 0 1 {name=l121 lab=mp}
 C {lab_pin.sym} 320 -1270 0 1 {name=l122 lab=a_b}
 C {lab_pin.sym} 320 -1300 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 280 -1300 0 0 {name=l124 lab=clk}
-T {W 2/6: selector, p wide for equal rise and fall, twice the minimum to halve the edge mismatch} 360 -1360 0 0 0.2 0.2 {}
+T {W 2/6: selector, p wide for equal rise and fall. Its threshold sets most of the random edge at ss_cold, but wider gates slow the shared clock and raise the glitch there} 360 -1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -1300 0 0 {name=MP0p L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 -1270 0 1 {name=l125 lab=mp}
