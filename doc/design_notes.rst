@@ -162,7 +162,11 @@ Random edge at ss_cold
    0.73, 1.01 and 0.61 ps with the kept cell. The first column's tt samples are from
    ``build/signoff/s1`` and the rest from ``build/signoff/cells2/base_ss_cold``, ``base_edges``
    and ``base_glitch``. Those of the kept cell are from ``build/signoff/cells2/a3_edges``,
-   ``a3_ff_hot`` and ``a3_glitch``.
+   ``a3_ff_hot`` and ``a3_glitch``. At tt in mixing mode the whole circuit takes 76.50 mW with
+   the kept cell against 76.32 mW with the previous one, and its mixing SFDR reads 54.16 against
+   54.14 dBc (``top_mixing``, schematic cells on the extracted core,
+   ``build/signoff/cells2/a3_mixing``, and a copy of its deck with the previous cell,
+   ``build/scratch/mm/base_mixing_tt``).
 
    The 3/9 buffers need the stronger latch B input gate. With the selector at 3/9 and a minimum
    input gate, one cell of the fourth sample at ss_cold switched late and put ``q_sigma_ps`` at
