@@ -649,6 +649,28 @@ Vref+ drifted past 1 mV at ff_hot in mixing mode on the drawn core
    through the record, about 0.7 mV over its 160 ns, with the 2 f0 ripple on top: the four-period
    means at the record's two ends sit an eighth of a ripple cycle apart.
 
+   ``make warmup`` compares these runs with a start of 400 warm-up periods (1 us) and no pre-run,
+   which lets the loop settle by itself. Its long half (``build/signoff/warmup/long``, 24 to
+   30 minutes a run) against the calibrated runs on the same build (``build/signoff/s1top``),
+   compared by ``scripts/compare_runs.tcl`` with 0.3 dB on SFDR and SNDR and 2 dB on the watched
+   bins, gave:
+
+   ========================  ========  ========  ========  ========
+   Figure                    tt, long  tt        ff_hot,   ff_hot
+                                                 long
+   ========================  ========  ========  ========  ========
+   Baseband SFDR, dBc        56.828    56.831    56.808    56.807
+   Baseband SNDR, dB         51.066    51.062    51.175    51.171
+   Mixing SFDR, dBc          54.172    54.137    54.339    54.305
+   Mixing SNDR, dB           48.493    48.507    48.513    48.471
+   Mixing bin 64, dBc        -62.691   -63.159   -64.719   -63.870
+   ========================  ========  ========  ========  ========
+
+   The calibrated start lies within 0.042 dB of the long one in SFDR and SNDR and within
+   0.85 dB in every watched bin (bin 64 at ff_hot in mixing mode is the largest). The long runs
+   drift 0.43 and 0.49 mV in baseband and under 0.03 mV in mixing mode, so in baseband the loop
+   had still not quite settled after 1 us.
+
 
 Core layout
 -----------
