@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and the fix. Figures
-name the run that made them; all of them come from the schematic (xschem netlists and the
-hand-written SPICE levels), none from a layout.
+Each entry is a failure met while designing Himix, with its cause and the fix. Figures name the
+run that made them and say whether they come from the schematic (xschem netlists and the
+hand-written SPICE levels) or from the extracted core (the drawn core's Magic extraction with its
+fingers merged, inside schematic levels elsewhere). Entries written before the core was drawn
+come from the schematic.
 
 Clock buffer and cell
 ---------------------
@@ -928,9 +930,9 @@ Zout at 87.5 MHz, ohm (vref_loop)      0.98         0.77        0.98      (none)
 DC error, % (vref_loop)                0.088        0.486       0.150     at most 1
 Start-up, us (vref_startup)            0.38         0.70        0.58      at most 10
 Noise SNR, dB (noise)                  91.38        88.58       91.30     at least 60
-INL, LSB (static)                      0.0097       0.046       STATIC_INL at most 0.5
-DNL, LSB (static)                      0.0006       0.0023      STATIC_DNL at most 0.5
-Output resistance span, % (static)     0.039        0.249       STATIC_RS at most 1
+INL, LSB (static)                      0.0097       0.046       0.026     at most 0.5
+DNL, LSB (static)                      0.0006       0.0023      0.0063    at most 0.5
+Output resistance span, % (static)     0.039        0.249       0.504     at most 1
 Switch on-resistance, % (driver)       4.54         2.32        2.87      at most 5
 P against N, % (driver)                41.2         41.1        31.4      at most 10
 Switch gate edge, ps (driver)          62.2         54.1        37.9      at most 80
@@ -962,4 +964,7 @@ there with a settled start. What misses:
   point itself, where Vref+ sat 43 mV low at that corner, so the pin resistance at code 0 came
   out negative and the measurement refused it. The bench now holds code 0 for one more hold
   from the operating point and samples from the end of it. At tt the figures did not move
-  (INL 0.0250 LSB, span 0.103 %, ``build/signoff/static_fix``, extracted core).
+  (INL 0.0250 LSB, span 0.103 %, ``build/signoff/static_fix``, extracted core), and at
+  ``ff_cold`` it gives the column above (``build/signoff/static_fix_x2``, the build of commit
+  a5f0e38); the other two crossed columns come from the bench before this change. ``static``
+  took 27 minutes at ``ff_cold`` against about 1.5 at tt.
