@@ -967,4 +967,4 @@ there with a settled start. What misses:
   (INL 0.0250 LSB, span 0.103 %, ``build/signoff/static_fix``, extracted core), and at
   ``ff_cold`` it gives the column above (``build/signoff/static_fix_x2``, the build of commit
   a5f0e38); the other two crossed columns come from the bench before this change. ``static``
-  took 27 minutes at ``ff_cold`` against about 1.5 at tt.
+  took 24 to 27 minutes at ``ff_cold`` against about 1.5 at tt.
