@@ -30,10 +30,10 @@ xbuffer_b data_b_in 0 0 vddd vddd select sky130_fd_sc_hd__inv_4
 * Output stage of a cell, as drawn there, driving q through its wire
 .subckt cell_output select q vddd vss
 xselector select 0 0 vddd vddd middle sky130_fd_sc_hd__inv_2
-xpull_up q middle vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
-xpull_down q middle vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-+ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xpull_up q middle vddd vddd sky130_fd_pr__pfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
++ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xpull_down q middle vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
++ nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 cwire q vss 20f
 .ends cell_output
 

@@ -339,6 +339,17 @@ Rise against fall
    the rising edge still trails. With a 0.65 um nfet in the slice the falling edge trailed by
    17 ps at ff_hot_low.
 
+   The driver bench's copy of the cell's output stage was still the first cut's 5/2 um, half the
+   cell's 10/4, and with stage 1 doubled it gave a slow ``q`` edge and 11.7, 22.5 and 12.6 ps at
+   tt, ss_cold and ff_hot (clean-clone run of ``make test``). With the copy as drawn in the cell
+   the rising switch node trails by 9.2, 14.3 and 10.6 ps, and by 14.3, 1.3 and 23.5 ps at
+   ``ss_cold_low``, ``ff_hot_low`` and ``ff_cold`` (``build/signoff/drvfix`` and
+   ``build/signoff/drvfix_x``, schematic drivers); the drivers take 42.6 mW at tt. The larger
+   stage 1 moved it up from the table above by about 7 ps at tt: its input edge is a larger load
+   for ``q``, and stage 1's threshold sits off the middle of the edge that the bench times from.
+   A stronger stage-3 nfet would pull the pfet's gate down sooner; it is not drawn yet, and
+   ``ff_cold`` stays on the pending list.
+
 P and N cannot be matched over the corners
    The pfet is driven by Vref+ (1.2 V of Vsg) and the nfet by ``vdda``, and their ratio drifts
    with the corner: on the driver bench the pfet a unit goes from 229 ohm at ff_hot to 459 ohm at
@@ -918,8 +929,9 @@ crossings that the specification's ranges allow and the locked corners leave out
 (``ff_hot_low``); and ff, -40 C, 1.98 V with them low (``ff_cold``). The rows' limits are those
 of the locked corners. The table gives the run on the build of commit a5f0e38 (extracted core
 with stage 1 doubled, before the binary drivers were drawn apart, ``build/signoff/crossed``),
-except ``cell_edges`` and ``driver``, which were run again on the build with the binary drivers
-drawn apart (commit c556227, ``build/signoff/crossed_edges``), and ``static`` at ``ff_cold``
+except ``cell_edges``, which was run again on the build with the binary drivers drawn apart
+(commit c556227, ``build/signoff/crossed_edges``), ``driver``, run again with the bench's copy of
+the cell's output stage as drawn (``build/signoff/drvfix_x``), and ``static`` at ``ff_cold``
 (below).
 
 =====================================  ===========  ==========  ========  ===============
@@ -937,7 +949,7 @@ Switch on-resistance, % (driver)       4.54         2.32        2.87      at mos
 P against N, % (driver)                41.2         41.1        31.4      at most 10
 Switch gate edge, ps (driver)          62.2         54.1        37.9      at most 80
 Delay span of weights, ps (driver)     0.029        0.057       0.072     at most 2
-Rise against fall, ps (driver)         22.6         2.3         25.7      at most 20
+Rise against fall, ps (driver)         14.3         1.3         23.5      at most 20
 Driver power, mW (driver)              33.1         37.4        49.4      30 at tt
 Glitch, mixing, toggling, V ps         0.299        0.200       0.173     (none)
 Latch A hold, ps (cell_edges)          307.0        196.7       136.0     at least 100
@@ -954,11 +966,12 @@ Every block works at the three crossings, and the whole circuit meets its SFDR a
 there with a settled start. What misses:
 
 * P against N on-resistance, as at the locked corners (``switch_match`` is on the pending list).
-* Rise against fall at the switch nodes, 22.6 and 25.7 ps at ``ss_cold_low`` and ``ff_cold``
-  against the 20 ps that the row ``driver_rise_fall`` holds at the locked corners (2.3 to 9.0 ps
-  there). Its cause is that of ``switch_match``: the pfet's gate drive is Vref+ at every corner,
-  while the nfet's follows the supply, so a supply of 1.62 V slows the fall less than the rise
-  at ss and 1.98 V speeds the fall at ff. It is listed on the pending list with its figures.
+* Rise against fall at the switch nodes, 23.5 ps at ``ff_cold`` against the 20 ps that the row
+  ``driver_rise_fall`` holds at the locked corners (9.2 to 14.3 ps there; the driver rows of the
+  table come from the bench with the cell's output stage as drawn, ``build/signoff/drvfix_x``).
+  Its cause is that of ``switch_match``: the pfet's gate drive is Vref+ at every corner, while
+  the nfet's follows the supply, so 1.98 V speeds the fall at ff. It is listed on the
+  pending list with its figure.
 * The edge span, as at the locked corners.
 * ``static`` at ``ff_cold`` gave no figure: the first sample of the bench was the operating
   point itself, where Vref+ sat 43 mV low at that corner, so the pin resistance at code 0 came
