@@ -684,6 +684,18 @@ Vref+ drifted past 1 mV at ff_hot in mixing mode on the drawn core
    drift 0.43 and 0.49 mV in baseband and under 0.03 mV in mixing mode, so in baseband the loop
    had still not quite settled after 1 us.
 
+A top-level run against its 10 minute budget
+   On the first cut a top-level run took 13.5 to 16 minutes on one core in CI. Three levers took
+   it down: the core's transistors merged from Magic's 5,134 fingers to 336 instances, the
+   calibrated start, which needs 24 warm-up periods in place of a long settle, and the solver
+   settings that the convergence run chose (``reltol`` 2e-3 with a 10 ps step cap). In two
+   clean-clone runs of ``make test`` on the same design, eight simulations at once on eight
+   cores, the six top-level runs took 6.8 to 7.4 minutes (commit b762ce2) and 10.8 to 12.2
+   minutes (commit e3e7aef, whose only change is in the driver bench) from the start of a run's
+   deck to the end of its log. The same simulations taking 60 % longer points to the machine's
+   speed, not the design; the budget is met in one run and missed in the other, so it stays on
+   the pending list with both figures.
+
 
 Core layout
 -----------

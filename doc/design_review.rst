@@ -167,16 +167,18 @@ the case stands on the pending list.
        ``clk`` by 56 to 106 ps, and the row ``latch_hold`` holds the margin itself (the decoder
        output's change at the cell minus latch A closing, at least 100 ps) in place of
        ``clk_dig_phase``.
-     - ``cell_edges`` at every locked corner (row ``latch_hold``, 155 ps at ff_hot on the schematic
-       cells) and once at ff, -40 C, 1.98 V in ``make crossed`` (136 ps).
+     - ``cell_edges`` at every locked corner (row ``latch_hold``, 153 ps at ff_hot with the
+       extracted core) and once at ff, -40 C, 1.98 V in ``make crossed`` (136 ps).
    * - D3
      - medium
      - The warm-up current came from a load fraction measured at tt, which left the crossed corners
        drifting 2.5 to 5.6 mV and ff_hot near the 1 mV refusal.
      - Each run finds its own warm-up from a pre-run at its corner: two levels, one for the operating
        point and one for the time the cells switch before the first sample arrives.
-     - ``top_baseband`` and ``top_mixing`` print the drift at every corner; ``make crossed`` runs
-       them at the crossed corners; ``make warmup`` compares them with a 1 us warm-up.
+     - ``top_baseband`` and ``top_mixing`` print the drift at every corner (at most 0.64 mV on
+       the extracted core); ``make crossed`` runs them at the crossed corners (at most 0.66 mV);
+       ``make warmup`` compares them with a 1 us warm-up (within 0.042 dB at tt and ff_hot). The
+       last two are recorded in the design notes.
    * - D4
      - medium
      - The pfet switch was 6.9 % of its unit at ss_cold and 9.4 % at the slow crossed corner, with

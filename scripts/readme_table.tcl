@@ -18,10 +18,13 @@ if {$first < 0 || $last < $first} {
     error "README.md has no results markers"
 }
 
-set note "Figures from $run. The core (resistor arrays and switch drivers) is its extracted layout, with\
-Magic's capacitance and no wire resistance, and the other blocks are schematics (xschem cells and SPICE\
-levels with estimated wire loads), so the Status column's \"on the schematic\" refers to them. Worst\
-is the worst value over the corners and samples that the row names."
+set note "Figures from $run. Every measured row simulates the extracted core (resistor arrays and switch\
+drivers as drawn, with Magic's capacitance and no wire resistance) inside schematic levels (xschem cells\
+and SPICE levels with estimated wire loads), except the six driver rows (switch on-resistance, P against\
+N, gate edge, delay span, rise against fall and driver power), which come from the bench \`driver\` on\
+the drivers' schematics, and the Vref+ DC error, taken at ideal load currents (the phase margin holds\
+ideal loads and the extracted core at two codes). The Status column's \"on the schematic\" is signoff's word for all of them.\
+Worst is the worst value over the corners and samples that the row names."
 set block "$begin\n$note\n\n$rows\n$end"
 set text [string replace $text $first [expr {$last + [string length $end] - 1}] $block]
 

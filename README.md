@@ -20,20 +20,20 @@ of 12.75 kohm in all.
 ## Results
 
 <!-- results: written by scripts/readme_table.tcl from build/signoff/himix/spec/table.md -->
-Figures from the signoff run of make test on a clean clone of the first cut, simulated on the schematic (xschem cells and SPICE levels with estimated wire loads, no layout extracted). Worst is the worst value over the corners and samples that the row names.
+Figures from the signoff run of make test on a clean clone of commit e3e7aef. Every measured row simulates the extracted core (resistor arrays and switch drivers as drawn, with Magic's capacitance and no wire resistance) inside schematic levels (xschem cells and SPICE levels with estimated wire loads), except the six driver rows (switch on-resistance, P against N, gate edge, delay span, rise against fall and driver power), which come from the bench `driver` on the drivers' schematics, and the Vref+ DC error, taken at ideal load currents (the phase margin holds ideal loads and the extracted core at two codes). The Status column's "on the schematic" is signoff's word for all of them. Worst is the worst value over the corners and samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Baseband SFDR, full-scale tone at 15/64 fs, DC to fs/2, 64-point coherent record at the DAC pins | at least 48 | 56.003 | dBc | ss_cold | 56.003 | 57.413 | met on the schematic |
-| Mixing SFDR from fs/2 to fs, tone at 7/64 fs with its image at 57/64 fs, 64-point coherent record at the DAC pins | at least 45 | 55.867 | dBc | ss_cold | 55.867 | 56.352 | met on the schematic |
-| Whole circuit in mixing mode at 400 MS/s: SNDR from fs/2 to fs of the 7/64 fs image (7 effective bits) | at least 43.9 | 49.505 | dB | tt | 49.505 | 49.505 | met on the schematic |
-| Whole circuit in mixing mode at 400 MS/s: SNDR from fs/2 to fs of the 7/64 fs image (7 effective bits), every corner | at least 43.9 | 49.308 | dB | ss_cold | 49.308 | 49.505 | met on the schematic |
-| INL, untrimmed, endpoint fit over 256 codes, worst of a fixed-seed mismatch run at typical | at most 0.5 | 0.13094 | LSB | tt sample 23 | 0.041064 | 0.13094 | met on the schematic |
-| DNL, untrimmed, over 256 codes, worst of a fixed-seed mismatch run at typical | at most 0.5 | 0.080745 | LSB | tt sample 15 | 0.034228 | 0.080745 | met on the schematic |
-| Differential output resistance, (max - min) / mean over all 256 codes | at most 1 | 0.23542 | % | ff_hot | 0.022229 | 0.23542 | met on the schematic |
-| Vref+ buffer loop phase margin, every load from 0 to 15 mA | at least 50 | 71.31 | deg | ss_cold | 71.31 | 82.74 | met on the schematic |
-| Vref+ within 1% of its final value after the supply ramp, time from the supply reaching its corner value | at most 10 | 0.9067 | us | ff_hot | 0.48555 | 0.9067 | met on the schematic |
-| Total power in mixing mode, full-scale tone, all supplies | at most 90 | 45.361 | mW | tt | 45.361 | 45.361 | met on the schematic |
+| Baseband SFDR, full-scale tone at 15/64 fs, DC to fs/2, 64-point coherent record at the DAC pins | at least 48 | 56.631 | dBc | tt | 56.631 | 56.71 | met on the schematic |
+| Mixing SFDR from fs/2 to fs, tone at 7/64 fs with its image at 57/64 fs, 64-point coherent record at the DAC pins | at least 45 | 54.466 | dBc | ss_cold | 54.466 | 54.642 | met on the schematic |
+| Whole circuit in mixing mode at 400 MS/s: SNDR from fs/2 to fs of the 7/64 fs image (7 effective bits) | at least 43.9 | 48.986 | dB | tt | 48.986 | 48.986 | met on the schematic |
+| Whole circuit in mixing mode at 400 MS/s: SNDR from fs/2 to fs of the 7/64 fs image (7 effective bits), every corner | at least 43.9 | 48.786 | dB | ff_hot | 48.786 | 49.066 | met on the schematic |
+| INL, untrimmed, endpoint fit over 256 codes, worst of a fixed-seed mismatch run at typical | at most 0.5 | 0.14646 | LSB | tt sample 15 | 0.040971 | 0.14646 | met on the schematic |
+| DNL, untrimmed, over 256 codes, worst of a fixed-seed mismatch run at typical | at most 0.5 | 0.10213 | LSB | tt sample 6 | 0.035093 | 0.10213 | met on the schematic |
+| Differential output resistance, (max - min) / mean over all 256 codes | at most 1 | 0.29687 | % | ff_hot | 0.02915 | 0.29687 | met on the schematic |
+| Vref+ buffer loop phase margin, every load from 0 to 15 mA | at least 50 | 70.45 | deg | ss_cold | 70.45 | 82.91 | met on the schematic |
+| Vref+ within 1% of its final value after the supply ramp, time from the supply reaching its corner value | at most 10 | 0.89469 | us | ff_hot | 0.47464 | 0.89469 | met on the schematic |
+| Total power in mixing mode, full-scale tone, all supplies | at most 90 | 76.427 | mW | tt | 76.427 | 76.427 | met on the schematic |
 | Model SFDR against the transistors, baseband mode, \|difference\| | at most 3 |  | dB |  |  |  | not measured |
 | Model SFDR against the transistors, mixing mode, \|difference\| | at most 3 |  | dB |  |  |  | not measured |
 | Two-tone IM3 in mixing mode on the model, worst of 100 mismatch seeds | at most -55 |  | dBc |  |  |  | not measured (stretch) |
@@ -43,7 +43,16 @@ Figures from the signoff run of make test on a clean clone of the first cut, sim
 | Decoder worst setup and hold slack at the slow Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Decoder worst setup and hold slack at the fast Liberty corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Vref+ DC error against vref_in at loads of 0, 1, 5, 10, 15 and 22 mA (the network, bleed and switching charge at the worst corner) | at most 1 | 0.525 | % | ff_hot | 0.0048 | 0.525 | met on the schematic |
-| Rising edge of clk_dig against clk; the decoder's outputs must change after latch A has closed | at least -50, at most 100 | 36.518 | ps | ss_cold | 19.395 | 36.518 | met on the schematic |
+| SNR from the output noise at the pins, .noise estimate at code 0 over the baseband and mixing bands (the transient rows are noiseless) | at least 60 | 89.277 | dB | ff_hot | 89.277 | 91.925 | met on the schematic |
+| Switch on-resistance, pfet from Vref+ and nfet to ground, as a share of the units it drives, worst of the five weights | at most 5 | 3.3632 | % | ss_cold | 2.4466 | 3.3632 | met on the schematic |
+| Switch P against N on-resistance, difference over their mean, worst of the five weights and both sides | at most 10 | 40.241 | % | ss_cold | 4.8256 | 40.241 | missed on the schematic |
+| Switch gate edge, 20 to 80 % of the supply, worst of the five weights | at most 80 | 62.21 | ps | ss_cold | 42.9 | 62.21 | met on the schematic |
+| Span of the delay from q or q_b to the switch node across the five weights, worst of the four edges | at most 2 | 0.042 | ps | ff_hot | 0.019 | 0.042 | met on the schematic |
+| Hold of latch A: the decoder output's change after latch A has closed, worst of the 19 cells and both data edges | at least 100 | 153.48 | ps | ff_hot | 153.48 | 304.84 | met on the schematic |
+| Span of the cells' edge times at the switch nodes, max - min over the 19 cells, worst of rising and falling edges on either clock edge | at most 2 | 14.104 | ps | ss_cold | 7.01 | 14.104 | missed on the schematic |
+| Delay to a rising switch node against a falling one, worst of the five weights | at most 20 | 14.292 | ps | ss_cold | 9.231 | 14.292 | met on the schematic |
+| Power of the 19 switch drivers in mixing mode, every cell toggling each half period | at most 30 | 42.58 | mW | tt | 42.58 | 42.58 | missed on the schematic |
+| Random sigma of the 15 unary cells' edge times at the switch nodes, worst edge, fixed-seed mismatch run | at most 1.5 | 0.92314 | ps | tt sample 3 | 0.86671 | 0.92314 | met on the schematic |
 <!-- end of results -->
 
 Rows marked not measured belong to parts that are not built yet (the model, the decoder's bench
@@ -73,6 +82,14 @@ make crossed      # each block's shortest bench and the whole circuit at the cro
 
 The last three take longer than CI allows and are run by hand; their results are in the design
 notes.
+
+`.ci/run` on a clean clone with an empty HOME, eight cores and `make test` running eight
+simulations at once took 17 min 31 s of wall time and 102.6 minutes of user time in all (commit
+e3e7aef), of which each of the six top-level runs took 10.8 to 12.2 minutes, a `static` sample
+24 to 27 s and a `cell_edges` run 51 to 60 s. The run before it, on the same design but for the
+driver bench's copy of the cell's output stage (commit b762ce2), took 11 min 33 s and 63.4
+minutes, with top-level runs of 6.8 to 7.4 minutes; the machine's speed varied between the two.
+The top-level run's budget is 10 minutes on one core, and it stays on the pending list.
 
 `make core-netlist` draws the core with Magic, extracts it and merges the transistors' fingers
 (it is part of `make`), and `make layout-png` redraws `doc/core_layout.png` from the GDS.
@@ -168,18 +185,18 @@ node to another is 1.14 to 1.26 % for a unary node (its neighbour), and 0.93, 0.
 0.54 % for w8, w4, w2 and w1. The 38 switch nodes carry 6.5 pF in all.
 
 On the extracted core the binary cells still switch after the unary ones (`cell_edges`,
-`--samples 0`, `build/signoff/layout5/edges_final`), so the row `edge_span` is not met:
+nominal runs of the signoff run of `make test` on a clean clone of commit e3e7aef), so the row
+`edge_span` is not met:
 
 | Corner | Unary cells (ps) | Later edge of w8, w4, w2, w1 after the earliest unary edge (ps) | `edge_span` (ps) |
 |---|---|---|---|
-| tt | 845.3 to 846.1 | 0.6, 3.6, 5.2, 9.8 | 9.76 |
-| ss_cold | 1144.2 to 1146.3 | 2.5, 6.8, 9.3, 15.6 | 15.63 |
-| ff_hot | 692.4 to 692.9 | 0.4, 2.8, 4.0, 7.3 | 7.29 |
+| tt | 787.2 to 787.9 | -0.4, 2.3, 4.0, 8.9 | 9.33 |
+| ss_cold | 1049.5 to 1050.6 | -0.6, 3.5, 6.0, 13.4 | 14.10 |
+| ff_hot | 648.9 to 649.5 | -0.2, 1.9, 3.2, 6.8 | 7.01 |
 
-The unary cells' random sigma at the switch nodes is 1.39, 1.03 and 1.42 ps in the three
-mismatch samples at tt (`unary_sigma`, `build/signoff/layout5/sigma_final`), and `static` at tt
-gives an INL of 0.025 LSB, a DNL of 0.0012 LSB and an output resistance span of 0.103 %
-(`build/signoff/layout5/static_final`), both on the extracted core.
+In the same run the unary cells' random sigma at the switch nodes is 0.90, 0.87 and 0.92 ps in
+the three mismatch samples at tt (`unary_sigma`), and `static` at tt gives an INL of 0.025 LSB,
+a DNL of 0.0013 LSB and an output resistance span of 0.103 %, all on the extracted core.
 
 The netlist that the top level simulates is Magic's capacitance-only extraction with every
 transistor's fingers merged into one instance with `m` (`layout/merge_fingers.py`). It holds
