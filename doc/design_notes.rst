@@ -685,8 +685,8 @@ Vref+ drifted past 1 mV at ff_hot in mixing mode on the drawn core
    had still not quite settled after 1 us.
 
 A top-level run against its 10 minute budget
-   On the first cut a top-level run took 13.5 to 16 minutes on one core in CI. Three levers took
-   it down: the core's transistors merged from Magic's 5,134 fingers to 336 instances, the
+   An earlier clean-clone run of ``make test`` took 13.5 to 16 minutes a top-level run. The levers
+   in use are the core's transistors merged from Magic's 5,134 fingers to 336 instances, the
    calibrated start, which needs 24 warm-up periods in place of a long settle, and the solver
    settings that the convergence run chose (``reltol`` 2e-3 with a 10 ps step cap). In two
    clean-clone runs of ``make test`` on the same design, eight simulations at once on eight
