@@ -59,8 +59,8 @@ C {lab_pin.sym} 680 -100 0 0 {name=l29 lab=gate_p}
 C {lab_pin.sym} 720 -130 0 1 {name=l30 lab=swp}
 C {lab_pin.sym} 720 -100 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 720 -70 0 1 {name=l32 lab=vss}
-T {2 x 4/2: fanout 2.5, half the
-random skew of one} 60 -40 0 0 0.2 0.2 {}
+T {2 x 4/2: fanout 2.5, and
+less random skew} 60 -40 0 0 0.2 0.2 {}
 T {16 x 1.3/0.7:
 one slice a unit} 260 -40 0 0 0.2 0.2 {}
 T {16 x 6.5/3.25:

@@ -83,8 +83,8 @@ C {lab_pin.sym} 1080 -100 0 0 {name=l45 lab=gate_p}
 C {lab_pin.sym} 1120 -130 0 1 {name=l46 lab=swp}
 C {lab_pin.sym} 1120 -100 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1120 -70 0 1 {name=l48 lab=vss}
-T {2 x 4/2: fanout 2.5, half the
-random skew of one} 60 -40 0 0 0.2 0.2 {}
+T {2 x 4/2: fanout 2.5, and
+less random skew} 60 -40 0 0 0.2 0.2 {}
 T {4 x 1.3/0.7:
 one slice a unit} 260 -40 0 0 0.2 0.2 {}
 T {12 x 1.3/0.7:
