@@ -253,7 +253,8 @@ the nfet between the switch node and ``vss``. The w16 driver has no missing unit
 Stage 1 was 4/2 um, twice the first cut's, to keep a fanout of 5 into the 16 slices. It added
 about 5 fF to ``q``, which slowed the cell's clock-to-q by about 5 ps at tt, the same in every
 cell (``cell_glitch``, 133 ps against 128 ps with the first cut's drivers, schematic). It is now
-two such devices (below), with a fanout of 2.5; ``cell_glitch`` has not been run again since.
+two such devices (below), with a fanout of 2.5; ``cell_glitch`` on the doubled stage 1 is in
+the glitch table under Clock buffer and cell.
 
 Random skew of the unary cells on the drawn core
    With the transistors merged as ``mult`` and ``m``, so that the kit scales the mismatch of each
