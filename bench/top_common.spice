@@ -53,7 +53,7 @@ xload outp outn transformer
 .csparam period=2.5e-9
 * the decap at this corner by the kit's MIM model: 2 x 576 units of 30 x 30 um in the Vref+
 * buffer, each the corner's density times its sides grown by the corner's dw (2.09 nF at tt)
-.csparam decap={1152 * sw_cap_mim_ca * (30 + sw_cap_mim_dw * 1e6) * (30 + sw_cap_mim_dw * 1e6) * 1e-12}
+.csparam decap={1152 * sw_cap_mim_ca * (30 + sw_cap_mim_dw * 1e6) * (30 + sw_cap_mim_dw * 1e6)}
 iwarm_p 0 outp pwl(0 {iwarm} 1.2n {iwarm} 1.4n {iwarm_run} 10.2n {iwarm_run} 10.4n 0)
 iwarm_n 0 outn pwl(0 {iwarm} 1.2n {iwarm} 1.4n {iwarm_run} 10.2n {iwarm_run} 10.4n 0)
 * midscale everywhere at the operating point: latch A of every cell and the master latch of

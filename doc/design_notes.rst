@@ -654,7 +654,11 @@ Vref+ drifted past 1 mV at ff_hot in mixing mode on the drawn core
    nodes, ``top_mixing`` at ff_hot drifted -1.14 mV over the record and the measurement refused
    it. The pre-run took the decap at its nominal 2.09 nF, and ff_hot has the kit's low cap
    corner, 11 % less. The decap's value now follows the corner's MIM density, which took that
-   run to -0.81 mV. Moving the record window to start at 12.5 ns, clear of the step in the pins'
+   run to -0.81 mV. It is now computed by the kit's own formula (the density times each unit's
+   sides grown by the corner's ``dw``), 0.4 % closer at the low cap corner. A first version of
+   that formula carried a stray factor of 1e-12, which left the decap's current out of the
+   pre-run, and the clean-clone run of ``make test`` refused every top-level run at tt (-6.1 mV
+   in mixing mode, -1.3 mV in baseband). Moving the record window to start at 12.5 ns, clear of the step in the pins'
    common mode when the early level ends, made it worse (-0.98 mV at ff_hot and -0.54 at tt) and
    was dropped. With stage 1 of the drivers doubled the drift is -0.34, -0.08 and -0.69 mV in
    mixing mode and -0.08, -0.05 and -0.14 mV in baseband at tt, ss_cold and ff_hot
