@@ -20,14 +20,14 @@ of 12.75 kohm in all.
 ## Results
 
 <!-- results: written by scripts/readme_table.tcl from build/signoff/himix/spec/table.md -->
-Figures from the signoff run of make test on a clean clone of commit e3e7aef. Every measured row simulates the extracted core (resistor arrays and switch drivers as drawn, with Magic's capacitance and no wire resistance) inside schematic levels (xschem cells and SPICE levels with estimated wire loads), except the six driver rows (switch on-resistance, P against N, gate edge, delay span, rise against fall and driver power), which come from the bench `driver` on the drivers' schematics, and the Vref+ DC error, taken at ideal load currents (the phase margin holds ideal loads and the extracted core at two codes). The Status column's "on the schematic" is signoff's word for all of them. Worst is the worst value over the corners and samples that the row names.
+Figures from the signoff run of make test on a clean clone of commit 1a6a3a3. Every measured row simulates the extracted core (resistor arrays and switch drivers as drawn, with Magic's capacitance and no wire resistance) inside schematic levels (xschem cells and SPICE levels with estimated wire loads), except the six driver rows (switch on-resistance, P against N, gate edge, delay span, rise against fall and driver power), which come from the bench `driver` on the drivers' schematics, and the Vref+ DC error, taken at ideal load currents (the phase margin holds ideal loads and the extracted core at two codes). The Status column's "on the schematic" is signoff's word for all of them. Worst is the worst value over the corners and samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Baseband SFDR, full-scale tone at 15/64 fs, DC to fs/2, 64-point coherent record at the DAC pins | at least 48 | 56.631 | dBc | tt | 56.631 | 56.71 | met on the schematic |
-| Mixing SFDR from fs/2 to fs, tone at 7/64 fs with its image at 57/64 fs, 64-point coherent record at the DAC pins | at least 45 | 54.466 | dBc | ss_cold | 54.466 | 54.642 | met on the schematic |
+| Mixing SFDR from fs/2 to fs, tone at 7/64 fs with its image at 57/64 fs, 64-point coherent record at the DAC pins | at least 45 | 54.465 | dBc | ss_cold | 54.465 | 54.643 | met on the schematic |
 | Whole circuit in mixing mode at 400 MS/s: SNDR from fs/2 to fs of the 7/64 fs image (7 effective bits) | at least 43.9 | 48.986 | dB | tt | 48.986 | 48.986 | met on the schematic |
-| Whole circuit in mixing mode at 400 MS/s: SNDR from fs/2 to fs of the 7/64 fs image (7 effective bits), every corner | at least 43.9 | 48.786 | dB | ff_hot | 48.786 | 49.066 | met on the schematic |
+| Whole circuit in mixing mode at 400 MS/s: SNDR from fs/2 to fs of the 7/64 fs image (7 effective bits), every corner | at least 43.9 | 48.787 | dB | ff_hot | 48.787 | 49.065 | met on the schematic |
 | INL, untrimmed, endpoint fit over 256 codes, worst of a fixed-seed mismatch run at typical | at most 0.5 | 0.14646 | LSB | tt sample 15 | 0.040971 | 0.14646 | met on the schematic |
 | DNL, untrimmed, over 256 codes, worst of a fixed-seed mismatch run at typical | at most 0.5 | 0.10213 | LSB | tt sample 6 | 0.035093 | 0.10213 | met on the schematic |
 | Differential output resistance, (max - min) / mean over all 256 codes | at most 1 | 0.29687 | % | ff_hot | 0.02915 | 0.29687 | met on the schematic |
@@ -84,11 +84,13 @@ The last three take longer than CI allows and are run by hand; their results are
 notes.
 
 `.ci/run` on a clean clone with an empty HOME, eight cores and `make test` running eight
-simulations at once took 17 min 31 s of wall time and 102.6 minutes of user time in all (commit
-e3e7aef), of which each of the six top-level runs took 10.8 to 12.2 minutes, a `static` sample
-24 to 27 s and a `cell_edges` run 51 to 60 s. The run before it, on the same design but for the
-driver bench's copy of the cell's output stage (commit b762ce2), took 11 min 33 s and 63.4
-minutes, with top-level runs of 6.8 to 7.4 minutes; the machine's speed varied between the two.
+simulations at once took 17 min 46 s of wall time and 106.9 minutes of user time in all (commit
+1a6a3a3), of which each of the six top-level runs took 11.5 to 12.8 minutes. At e3e7aef it took
+17 min 31 s and 102.6 minutes (top-level runs of 10.8 to 12.2 minutes, a `static` sample 24 to
+27 s, a `cell_edges` run 51 to 60 s), and at b762ce2, whose simulations differ only in the
+driver bench and the decap formula, 11 min 33 s and 63.4 minutes, with top-level runs of 6.8 to
+7.4 minutes; the
+machine's speed varied between the runs.
 The top-level run's budget is 10 minutes on one core, and it stays on the pending list.
 
 `make core-netlist` draws the core with Magic, extracts it and merges the transistors' fingers
