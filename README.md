@@ -89,7 +89,8 @@ simulations at once took 17 min 46 s of wall time and 106.9 minutes of user time
 17 min 31 s and 102.6 minutes (top-level runs of 10.8 to 12.2 minutes, a `static` sample 24 to
 27 s, a `cell_edges` run 51 to 60 s), and at b762ce2, whose simulations differ only in the
 driver bench and the decap formula, 11 min 33 s and 63.4 minutes, with top-level runs of 6.8 to
-7.4 minutes; the machine's speed varied between the runs. The top-level run's budget is 10 minutes on one core, and it stays on the pending list.
+7.4 minutes; the machine's speed varied between the runs. The top-level run's budget is 10
+minutes on one core, and it stays on the pending list.
 
 `make core-netlist` draws the core with Magic, extracts it and merges the transistors' fingers
 (it is part of `make`), and `make layout-png` redraws `doc/core_layout.png` from the GDS.
